@@ -1,0 +1,30 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: main test pytest signoff sweep deps clean
+main: deps build/wake_seq.spice
+	signoff sim signoff/emmer_lift.toml steady --corner tt --samples 0
+
+test: deps build/wake_seq.spice pytest signoff
+
+pytest: deps
+	$(PYTHON) -m pytest -q tests
+
+# Every configuration in signoff/ is run whole. Its last line is the verdict.
+signoff: deps build/wake_seq.spice
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+sweep: deps
+	$(PYTHON) scripts/switch_sweep.py --out build/switch_sweep.md
+
+deps: build/deps.stamp
+build/deps.stamp: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
+
+clean:
+	rm -rf build spec
+
+include mk/wake_seq.mk

@@ -1,0 +1,20 @@
+*ng_script
+set wr_singlescale
+set wr_vecnames
+let clk = v(clk)
+let en = v(en)
+let ready = v(ready)
+let vsrc = v(src)
+let ipv = -i(vsrc)
+let iout = -(i(vamo) + i(vama) + i(vamd))
+let iclk = i(vama) + i(vamd)
+let ivout = i(vamo) + i(vama)
+let iseq = i(vamd)
+let vout = v(rail)
+let vck = v(xdut.vck)
+let p3 = v(xdut.p3)
+let gh_a = v(xdut.xdrva.gh)
+let gl_a = v(xdut.xdrva.gl)
+let gh_b = v(xdut.xdrvb.gh)
+let gl_b = v(xdut.xdrvb.gl)
+wrdata $record clk en ready vsrc vpv ipv iout iclk ivout iseq vout vck p3 gh_a gl_a gh_b gl_b

@@ -1,0 +1,399 @@
+import argparse
+import os
+import sys
+from contextlib import contextmanager
+from pathlib import Path
+
+import numpy as np
+
+STEADY_COLUMNS = ("clk", "vsrc", "vpv", "ipv", "iout", "iclk", "vout", "vck",
+                  "p3", "gh_a", "gl_a", "gh_b", "gl_b")
+REUSE_COLUMNS = ("clk", "ipv", "iout")
+WAKE_COLUMNS = ("clk", "en", "iout", "ready")
+PDOWN_COLUMNS = ("clk", "ivout", "iseq", "vck")
+GATES = ("gh_a", "gl_a", "gh_b", "gl_b")
+FINAL_CYCLES = 5                # wake-up: cycles averaged for ifinal
+
+
+class MeasureError(Exception):
+    """Bench data from which no figure can be given."""
+
+
+# TABLES
+
+def _number(field, where):
+    try:
+        return float(field)
+    except ValueError:
+        raise MeasureError(f"{where}: not a number: {field!r}") from None
+
+
+def load_table(path, columns=()):
+    """Columns of a wrdata file (`set wr_singlescale`, `set wr_vecnames`) by name."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: cannot read: {error}") from None
+
+    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1)]
+    lines = [(number, fields) for number, fields in lines if fields]
+    if not lines:
+        raise MeasureError(f"{path}: empty file")
+
+    # header
+    names = lines[0][1]
+    if names[0] != "time":
+        raise MeasureError(f"{path}: first column is {names[0]!r}, not 'time'")
+    # ngspice writes a complex vector as two columns under one name.
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise MeasureError(f"{path}: repeated column {', '.join(repeated)}")
+    missing = [name for name in columns if name not in names]
+    if missing:
+        raise MeasureError(f"{path}: missing column {', '.join(missing)}")
+
+    # rows
+    rows = lines[1:]
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows of data")
+    for number, fields in rows:
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} values under {len(names)} names")
+    values = np.array([[_number(field, f"{path}:{number}") for field in fields]
+                       for number, fields in rows])
+    bad = np.argwhere(~np.isfinite(values))
+    if len(bad):
+        row, column = bad[0]
+        raise MeasureError(f"{path}:{rows[row][0]}: {names[column]} is {rows[row][1][column]}")
+    steps = np.flatnonzero(np.diff(values[:, 0]) <= 0)
+    if len(steps):
+        raise MeasureError(f"{path}:{rows[steps[0] + 1][0]}: time does not increase")
+
+    return {name: values[:, index] for index, name in enumerate(names)}
+
+
+# CROSSINGS
+
+def _crossings(time, signal, level, rising):
+    high = signal >= level
+    changes = np.flatnonzero(high[1:] != high[:-1])
+    k = changes[high[changes + 1] == rising]
+    fraction = (level - signal[k]) / (signal[k + 1] - signal[k])
+    return time[k] + fraction * (time[k + 1] - time[k])
+
+
+def rising_crossings(time, signal, level):
+    return _crossings(time, signal, level, True)
+
+
+def falling_crossings(time, signal, level):
+    return _crossings(time, signal, level, False)
+
+
+def clock_edges(time, clock):
+    """Rising crossings of the clock through half its maximum."""
+    return rising_crossings(time, clock, clock.max() / 2)
+
+
+def high_spans(time, signal, level):
+    """Starts and stops of the spans at or above level; a span open at an end of the record stops there."""
+    starts = rising_crossings(time, signal, level)
+    stops = falling_crossings(time, signal, level)
+    if signal[0] >= level:
+        starts = np.concatenate(([time[0]], starts))
+    if signal[-1] >= level:
+        stops = np.concatenate((stops, [time[-1]]))
+    return starts, stops
+
+
+# INTEGRALS
+
+def _primitive(time, signal, points):
+    area = np.concatenate(([0.0], np.cumsum(np.diff(time) * (signal[1:] + signal[:-1]) / 2)))
+    k = np.clip(np.searchsorted(time, points, side="right") - 1, 0, len(time) - 2)
+    step = points - time[k]
+    value = signal[k] + (signal[k + 1] - signal[k]) * step / (time[k + 1] - time[k])
+    return area[k] + step * (signal[k] + value) / 2
+
+
+def integral(time, signal, start, stop):
+    """Trapezoid integral of the sampled signal from start to stop, both inside the record."""
+    low, high = _primitive(time, signal, np.array([start, stop], dtype=float))
+    return high - low
+
+
+def mean_between(time, signal, start, stop):
+    return integral(time, signal, start, stop) / (stop - start)
+
+
+def crop(time, signal, start, stop):
+    """Samples between start and stop, with the signal interpolated at both ends."""
+    inside = (time > start) & (time < stop)
+    ends = np.interp([start, stop], time, signal)
+    return (np.concatenate(([start], time[inside], [stop])),
+            np.concatenate(([ends[0]], signal[inside], [ends[1]])))
+
+
+# CYCLES
+
+def _check_edges(edges):
+    if len(edges) == 0:
+        raise MeasureError("no clock edge")
+    if len(edges) < 2:
+        raise MeasureError("record shorter than one whole clock cycle")
+
+
+def cycle_means(time, signal, edges):
+    """Mean of the signal over each window between consecutive clock rising edges."""
+    edges = np.asarray(edges, dtype=float)
+    _check_edges(edges)
+    return np.diff(_primitive(time, signal, edges)) / np.diff(edges)
+
+
+def cycle_window(edges, settle=0, min_cycles=5):
+    """Start and stop of all whole cycles after the first `settle`."""
+    _check_edges(edges)
+    count = max(len(edges) - 1 - settle, 0)
+    if count < min_cycles:
+        raise MeasureError(f"{count} whole cycles after the first {settle}, need {min_cycles}")
+    return edges[settle], edges[-1]
+
+
+def last_cycles(edges, count):
+    """Start and stop of the last `count` whole cycles."""
+    return cycle_window(edges, max(len(edges) - 1 - count, 0), count)
+
+
+def window_mean(time, signal, edges, settle=0, min_cycles=5):
+    return mean_between(time, signal, *cycle_window(edges, settle, min_cycles))
+
+
+# FIGURES
+
+def efficiency_pct(iout, vout, ipv, vpv):
+    power_in = ipv * vpv
+    if power_in <= 0:
+        raise MeasureError(f"input power not positive: {power_in:.6g} W")
+    return 100 * iout * vout / power_in
+
+
+def charge_ratio(time, ipv, iout, edges, settle=0, min_cycles=5):
+    """Input charge per unit output charge over the whole cycles after `settle`."""
+    start, stop = cycle_window(edges, settle, min_cycles)
+    charge_out = integral(time, iout, start, stop)
+    if charge_out <= 0:
+        raise MeasureError(f"output charge not positive: {charge_out:.6g} C")
+    return integral(time, ipv, start, stop) / charge_out
+
+
+def reuse_gain_pct(ratio_on, ratio_off):
+    if ratio_off <= 0:
+        raise MeasureError(f"input charge per output charge without reuse not positive: {ratio_off:.6g}")
+    return 100 * (ratio_off - ratio_on) / ratio_off
+
+
+def wake_edges(time, clock, enable):
+    """Clock rising edges at or after the first rising crossing of EN through half its maximum."""
+    rises = rising_crossings(time, enable, enable.max() / 2)
+    if len(rises) == 0:
+        raise MeasureError("EN never rises")
+    edges = clock_edges(time, clock)
+    return edges[edges >= rises[0]]
+
+
+def ready_cycles(time, clock, enable, ready):
+    """Clock periods from EN's rising crossing to READY's, each through half its maximum."""
+    rises = rising_crossings(time, enable, enable.max() / 2)
+    if len(rises) == 0:
+        raise MeasureError("EN never rises")
+    flags = rising_crossings(time, ready, ready.max() / 2)
+    flags = flags[flags > rises[0]]
+    if len(flags) == 0:
+        raise MeasureError("READY never rises after EN")
+    edges = clock_edges(time, clock)
+    if len(edges) < 2:
+        raise MeasureError("fewer than two clock edges")
+    return (flags[0] - rises[0]) / np.mean(np.diff(edges))
+
+
+def settle_cycle(currents, reference, hold=5, fraction=0.9):
+    """Cycles to settle: i + 1, with i the first window from which the current stays at or above
+    fraction * reference to the end of the record, for at least `hold` windows.
+
+    currents[0] is window 0, between the first two clock rising edges at or after EN's rising crossing.
+    """
+    if reference <= 0:
+        raise MeasureError(f"reference current not positive: {reference:.6g} A")
+    below = np.flatnonzero(np.asarray(currents) < fraction * reference)
+    first = below[-1] + 1 if len(below) else 0
+    held = len(currents) - first
+    if held < hold:
+        raise MeasureError(f"never settles: at or above {100 * fraction:g} % of {reference:.6g} A "
+                           f"for the last {held} cycles, need {hold}")
+    return int(first) + 1
+
+
+def gap_min(time, p3, gates, level):
+    """Smallest separation between the spans of p3 and of any gate at or above level.
+
+    On a rise of p3 it is the time since the latest fall of a gate, on a fall of p3 the time to
+    the earliest rise of a gate; negative where they overlap, by the least shift that parts them.
+    """
+    if len(rising_crossings(time, p3, level)) + len(falling_crossings(time, p3, level)) == 0:
+        raise MeasureError(f"p3 never crosses {level:.6g} V")
+    p3_starts, p3_stops = high_spans(time, p3, level)
+    spans = [high_spans(time, gate, level) for gate in gates]
+    gate_starts = np.concatenate([starts for starts, _ in spans])
+    gate_stops = np.concatenate([stops for _, stops in spans])
+    if len(gate_starts) == 0:
+        raise MeasureError(f"no output-stage gate reaches {level:.6g} V")
+    separation = np.maximum(p3_starts[:, None] - gate_stops[None, :],
+                            gate_starts[None, :] - p3_stops[:, None])
+    return separation.min()
+
+
+# BENCHES
+
+@contextmanager
+def _about(path):
+    try:
+        yield
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+
+
+def steady(directory, settle=15, min_cycles=5, frac=0.1):
+    path = directory / "steady.dat"
+    table = load_table(path, STEADY_COLUMNS)
+    with _about(path):
+        time = table["time"]
+        start, stop = cycle_window(clock_edges(time, table["clk"]), settle, min_cycles)
+        mean = {name: mean_between(time, table[name], start, stop)
+                for name in ("iout", "ipv", "iclk", "vout", "vsrc", "vck")}
+        eff = efficiency_pct(mean["iout"], mean["vout"], mean["ipv"], mean["vsrc"])
+
+        window_time, vpv = crop(time, table["vpv"], start, stop)
+        p3 = crop(time, table["p3"], start, stop)[1]
+        gates = [crop(time, table[name], start, stop)[1] for name in GATES]
+        gap = gap_min(window_time, p3, gates, frac * mean["vck"])
+
+    return {
+        "iout_ua": mean["iout"] * 1e6,
+        "ipv_ua": mean["ipv"] * 1e6,
+        "iclk_ua": mean["iclk"] * 1e6,
+        "eff_pct": eff,
+        "vpv_min_v": vpv.min(),
+        "gap_min_ns": gap * 1e9,
+    }
+
+
+def reuse(directory, settle=15, min_cycles=5):
+    ratios = {}
+    for case in ("on", "off"):
+        path = directory / f"reuse_{case}.dat"
+        table = load_table(path, REUSE_COLUMNS)
+        with _about(path):
+            time = table["time"]
+            edges = clock_edges(time, table["clk"])
+            ratios[case] = charge_ratio(time, table["ipv"], table["iout"], edges, settle, min_cycles)
+    return {
+        "ratio_on": ratios["on"],
+        "ratio_off": ratios["off"],
+        "gain_pct": reuse_gain_pct(ratios["on"], ratios["off"]),
+    }
+
+
+def wakeup(directory, settle=15, min_cycles=5, hold=5):
+    path = directory / "wake_ref.dat"
+    table = load_table(path, ("clk", "iout"))
+    with _about(path):
+        edges = clock_edges(table["time"], table["clk"])
+        reference = window_mean(table["time"], table["iout"], edges, settle, min_cycles)
+
+    path = directory / "wake.dat"
+    table = load_table(path, WAKE_COLUMNS)
+    with _about(path):
+        time = table["time"]
+        edges = wake_edges(time, table["clk"], table["en"])
+        cycles = settle_cycle(cycle_means(time, table["iout"], edges), reference, hold)
+        final = mean_between(time, table["iout"], *last_cycles(edges, FINAL_CYCLES))
+        ready = ready_cycles(time, table["clk"], table["en"], table["ready"])
+
+    return {"cycles": cycles, "iref_ua": reference * 1e6, "ifinal_ua": final * 1e6,
+            "ready_cycles": ready}
+
+
+def pdown(directory, cycles=10):
+    path = directory / "pdown.dat"
+    table = load_table(path, PDOWN_COLUMNS)
+    with _about(path):
+        time = table["time"]
+        start, stop = last_cycles(clock_edges(time, table["clk"]), cycles)
+    return {
+        "ivout_na": mean_between(time, table["ivout"], start, stop) * 1e9,
+        "iseq_na": mean_between(time, table["iseq"], start, stop) * 1e9,
+        "vck_v": mean_between(time, table["vck"], start, stop),
+    }
+
+
+# COMMAND LINE
+
+def _count(text, least=0):
+    value = int(text)
+    if value < least:
+        raise argparse.ArgumentTypeError(f"{text} is less than {least}")
+    return value
+
+
+def _positive(text):
+    return _count(text, 1)
+
+
+def _fraction(text):
+    value = float(text)
+    if not 0 < value < 1:
+        raise argparse.ArgumentTypeError(f"not between 0 and 1: {text}")
+    return value
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m emmer_lift.measure",
+                                     description="Figures of the emmer-lift benches from their wrdata files.")
+    parser.add_argument("mode", choices=("steady", "reuse", "wakeup", "pdown"))
+    parser.add_argument("--dir", type=Path, help="folder of the data files (default $SIGNOFF_DIR)")
+    parser.add_argument("--settle", type=_count, default=15, help="cycles skipped before the window (15)")
+    parser.add_argument("--min-cycles", type=_positive, default=5, help="fewest whole cycles in the window (5)")
+    parser.add_argument("--hold", type=_positive, default=5, help="wake-up: cycles the current must hold (5)")
+    parser.add_argument("--cycles", type=_positive, default=10, help="pdown: last whole cycles averaged (10)")
+    parser.add_argument("--frac", type=_fraction, default=0.1, help="gate crossing level, fraction of vck (0.1)")
+    args = parser.parse_args(argv)
+
+    directory = args.dir
+    if directory is None:
+        if not os.environ.get("SIGNOFF_DIR"):
+            parser.error("no --dir given and SIGNOFF_DIR is not set")
+        directory = Path(os.environ["SIGNOFF_DIR"])
+
+    try:
+        if args.mode == "steady":
+            figures = steady(directory, args.settle, args.min_cycles, args.frac)
+        elif args.mode == "reuse":
+            figures = reuse(directory, args.settle, args.min_cycles)
+        elif args.mode == "wakeup":
+            figures = wakeup(directory, args.settle, args.min_cycles, args.hold)
+        else:
+            figures = pdown(directory, args.cycles)
+    except MeasureError as error:
+        print(f"measure {args.mode}: error: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

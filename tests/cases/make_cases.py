@@ -1,0 +1,231 @@
+#!/usr/bin/env python3
+import sys
+from pathlib import Path
+
+import numpy as np
+
+# TIMEBASE (integer ns, so that breakpoints shared by several signals stay equal)
+PERIOD = 5000
+HALF = 2500
+FIRST_EDGE = 3000           # the record starts at 0 with CLK high, so a falling edge comes first
+CLOCK_RAMP = 10             # each side of the clock's mid-level crossing
+GATE_RAMP = 20              # gates cross 10 % at 2 ns after a rise starts, 18 ns after a fall starts
+VDD = 1.15
+UA = 1e-6
+NA = 1e-9
+
+STEADY_CYCLE = {"out_gh": -10, "out_gl": -10, "p3_rise": 36, "p3_fall": 400, "in_gh": 436, "in_gl": 436}
+EARLY_CYCLE = dict(STEADY_CYCLE, p3_rise=11)        # 5 ns gap, before the window only
+
+
+def edge(m, offset=0):
+    return FIRST_EDGE + m * PERIOD + offset
+
+
+# SIGNALS AS BREAKPOINTS
+
+def clock(count):
+    times, values = [], []
+    for m in range(-1, count + 1):
+        times += [edge(m, -CLOCK_RAMP), edge(m, CLOCK_RAMP),
+                  edge(m, HALF - CLOCK_RAMP), edge(m, HALF + CLOCK_RAMP)]
+        values += [0.0, VDD, VDD, 0.0]
+    return times, values
+
+
+def ripple(count, amplitude):
+    """Triangle at the clock frequency, zero at each rising edge: no mean over any whole cycle."""
+    times, values = [], []
+    for m in range(-1, count + 1):
+        times += [edge(m), edge(m, PERIOD // 4), edge(m, 3 * PERIOD // 4)]
+        values += [0.0, amplitude, -amplitude]
+    return times, values
+
+
+def held(count, first, last, before, inside, after, swing=0.0):
+    """Level per segment: before the window edge(first)..edge(last), inside it, after it.
+
+    The first two cycles of the window are raised and lowered by swing, so that a window
+    shifted by one cycle gives another mean.
+    """
+    levels = [before] * (first + 1) + [inside] * (last - first) + [after] * (count - last)
+    levels[first + 1] += swing
+    levels[first + 2] -= swing
+    return levels
+
+
+def stepped(levels, first, last):
+    """Breakpoints of levels[k] held between edge(k - 1) and edge(k).
+
+    Steps into and out of the window ramp outside it; steps inside it ramp evenly across
+    their edge, so that the window's integral is exact.
+    """
+    times, values = [edge(-1)], [levels[0]]
+    for k in range(len(levels) - 1):
+        if levels[k] == levels[k + 1]:
+            continue
+        if k <= first:
+            span = [edge(k, -CLOCK_RAMP), edge(k)]
+        elif k < last:
+            span = [edge(k, -CLOCK_RAMP), edge(k, CLOCK_RAMP)]
+        else:
+            span = [edge(k), edge(k, CLOCK_RAMP)]
+        times += span
+        values += [levels[k], levels[k + 1]]
+    return times, values
+
+
+def pulses(spans, high):
+    times, values = [], []
+    for rise, fall in spans:
+        times += [rise, rise + GATE_RAMP, fall, fall + GATE_RAMP]
+        values += [0.0, high, high, 0.0]
+    return times, values
+
+
+def gates_and_p3(count, halves, high):
+    """p3 and the output-stage gates; halves(m) gives the offsets of cycle m's halves A and B."""
+    spans = {name: [] for name in ("p3", "gh_a", "gl_a", "gh_b", "gl_b")}
+    for m in range(-1, count + 1):
+        a, b = halves(m)
+        a_next, _ = halves(m + 1)
+        spans["p3"] += [(edge(m, a["p3_rise"]), edge(m, a["p3_fall"])),
+                        (edge(m, HALF + b["p3_rise"]), edge(m, HALF + b["p3_fall"]))]
+        spans["gh_a"].append((edge(m, a["in_gh"]), edge(m, HALF + b["out_gh"])))
+        spans["gl_a"].append((edge(m, a["in_gl"]), edge(m, HALF + b["out_gl"])))
+        spans["gh_b"].append((edge(m, HALF + b["in_gh"]), edge(m + 1, a_next["out_gh"])))
+        spans["gl_b"].append((edge(m, HALF + b["in_gl"]), edge(m + 1, a_next["out_gl"])))
+    return {name: pulses(pairs, high) for name, pairs in spans.items()}
+
+
+def constant(value):
+    return [edge(-1)], [value]
+
+
+def added(*parts):
+    times = sorted({t for part in parts for t in part[0]})
+    return times, list(sum(np.interp(times, *part) for part in parts))
+
+
+def scaled(part, gain, offset=0.0):
+    return part[0], [offset + gain * value for value in part[1]]
+
+
+# CASES
+
+def steady_case(iout, ipv, count=22, first=15):
+    """Pump record whose window after `first` cycles holds iout and ipv (uA) exactly on average."""
+    last = count - 1
+    ipv_levels = held(count, first, last, ipv + 1, ipv, ipv + 2)
+    ipv_wave = added(stepped(ipv_levels, first, last), ripple(count, 1.0))
+
+    def halves(m):
+        cycle = EARLY_CYCLE if m < first else STEADY_CYCLE
+        return cycle, cycle
+
+    signals = {
+        "clk": clock(count),
+        "vsrc": constant(0.40),
+        "vpv": scaled(ipv_wave, -1e3 * UA, 0.40),
+        "ipv": scaled(ipv_wave, UA),
+        "iout": scaled(added(stepped(held(count, first, last, 0.3, iout, iout + 1.0, 0.1), first, last),
+                             ripple(count, 0.2)), UA),
+        "iclk": scaled(added(stepped(held(count, first, last, 0.5, 0.2, 0.9, 0.05), first, last),
+                             ripple(count, 0.05)), UA),
+        "vout": constant(VDD),
+        "vck": constant(VDD),
+    }
+    signals.update(gates_and_p3(count, halves, VDD))
+    return signals, edge(last, 2000)
+
+
+def gap_case(half_a, half_b, count=4):
+    """Gates and p3 swinging to vck = 1.0 V, the same offsets in every cycle."""
+    signals = {"vck": constant(1.0)}
+    signals.update(gates_and_p3(count, lambda m: (half_a, half_b), 1.0))
+    return signals, edge(count - 1, 2000)
+
+
+def wake_case(windows, count=24, enable_cycle=2, ready_cycle=16):
+    """iout (uA) per window after EN, window 0 starting at the first clock edge after EN."""
+    start = enable_cycle + 1
+    last = count - 1
+    levels = [0.0] * (start + 1) + list(windows) + [0.5]
+    assert len(levels) == count + 1
+    signals = {
+        "clk": clock(count),
+        "en": pulses([(edge(enable_cycle, 1000), edge(count + 1))], VDD),
+        "ready": pulses([(edge(ready_cycle, 1000), edge(count + 1))], VDD) if ready_cycle else constant(0.0),
+        "iout": scaled(added(stepped(levels, last - 5, last), ripple(count, 0.02)), UA),
+    }
+    return signals, edge(last, 2000)
+
+
+def pdown_case(count=25, cycles=10):
+    last = count - 1
+    first = last - cycles
+    signals = {
+        "clk": clock(count),
+        "ivout": scaled(added(stepped(held(count, first, last, 40.0, 4.0, 100.0, 1.0), first, last),
+                              ripple(count, 2.0)), NA),
+        "iseq": scaled(added(stepped(held(count, first, last, 10.0, 1.5, 20.0, 0.5), first, last),
+                             ripple(count, 0.5)), NA),
+        "vck": stepped(held(count, first, last, 0.3, 0.012, 0.5, 0.002), first, last),
+    }
+    return signals, edge(last, 2000)
+
+
+# wake-up windows (uA against a 1.0 uA reference)
+SETTLING = [0.0, 0.05, 0.3, 0.6, 0.85, 0.93, 0.96, 0.87, 0.92, 0.95, 0.97] + [0.98] * 9
+NEVER = [0.0, 0.05, 0.3, 0.6, 0.85, 0.89, 0.88] + [0.89] * 13
+
+GAP_RISE = (                # 24 ns in half A, set by gl_b falling last
+    {"out_gh": -10, "out_gl": 0, "p3_rise": 40, "p3_fall": 400, "in_gh": 460, "in_gl": 470},
+    {"out_gh": -10, "out_gl": -4, "p3_rise": 40, "p3_fall": 400, "in_gh": 460, "in_gl": 470},
+)
+GAP_FALL = (                # 14 ns in half B, set by gh_b rising first
+    {"out_gh": -10, "out_gl": -10, "p3_rise": 60, "p3_fall": 400, "in_gh": 450, "in_gl": 440},
+    {"out_gh": -10, "out_gl": -10, "p3_rise": 60, "p3_fall": 400, "in_gh": 430, "in_gl": 450},
+)
+GAP_OVERLAP = (             # gl_b falls 6 ns after p3 rises
+    {"out_gh": -10, "out_gl": 30, "p3_rise": 40, "p3_fall": 400, "in_gh": 460, "in_gl": 470},
+    GAP_RISE[1],
+)
+
+STEADY_NAMES = "clk vsrc vpv ipv iout iclk vout vck p3 gh_a gl_a gh_b gl_b"
+GAP_NAMES = "p3 gh_a gl_a gh_b gl_b vck"
+
+CASES = {
+    "steady": (steady_case(iout=0.8, ipv=5.0), STEADY_NAMES),
+    "reuse_on": (steady_case(iout=0.8, ipv=4.0), STEADY_NAMES),
+    "reuse_off": (steady_case(iout=0.8, ipv=5.0), STEADY_NAMES),
+    "wake_ref": (steady_case(iout=1.0, ipv=5.0), STEADY_NAMES),
+    "wake": (wake_case(SETTLING), "clk en iout ready"),
+    "wake_never": (wake_case(NEVER), "clk en iout ready"),
+    "wake_not_ready": (wake_case(SETTLING, ready_cycle=None), "clk en iout ready"),
+    "pdown": (pdown_case(), "clk ivout iseq vck"),
+    "gap_rise": (gap_case(*GAP_RISE), GAP_NAMES),
+    "gap_fall": (gap_case(*GAP_FALL), GAP_NAMES),
+    "gap_overlap": (gap_case(*GAP_OVERLAP), GAP_NAMES),
+}
+
+
+# FILES
+
+def write_table(path, signals, end, names):
+    names = names.split()
+    grid = sorted({t for name in names for t in signals[name][0] if 0 < t < end} | {0, end})
+    columns = [np.interp(grid, *signals[name]) for name in names]
+    lines = [" ".join(["time"] + names)]
+    for k, t in enumerate(grid):
+        lines.append(" ".join([f"{t * 1e-9:.12g}"] + [f"{column[k]:.9g}" for column in columns]))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def main(directory):
+    for name, ((signals, end), names) in CASES.items():
+        write_table(directory / f"{name}.dat", signals, end, names)
+
+
+if __name__ == "__main__":
+    main(Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).parent)

@@ -1,0 +1,375 @@
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+# The package is not installed; pytest puts only tests/ on the path.
+sys.path.insert(0, str(ROOT))
+
+from emmer_lift import measure
+from emmer_lift.measure import MeasureError
+
+NGSPICE_TEXT = """\
+ time            clk             i(v1)          
+ 0.00000000e+00  0.00000000e+00  0.00000000e+00 
+ 1.00000000e-10  1.15000000e-02 -1.14988501e-05 
+ 1.24352696e-10  1.43005600e-02 -1.42990619e-05 
+"""
+
+
+def case(name):
+    return measure.load_table(CASES / f"{name}.dat")
+
+
+def gates(table):
+    return [table[name] for name in measure.GATES]
+
+
+# LOADING
+
+def test_load_reads_ngspice_layout(tmp_path):
+    path = tmp_path / "t.dat"
+    path.write_text(NGSPICE_TEXT)
+    table = measure.load_table(path, ("clk", "i(v1)"))
+    assert list(table) == ["time", "clk", "i(v1)"]
+    assert table["time"][2] == pytest.approx(1.24352696e-10)
+    assert table["i(v1)"][1] == pytest.approx(-1.14988501e-05)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "empty file"),
+    ("clk time\n0 0\n1 1\n", "not 'time'"),
+    ("time x x\n0 1 2\n1 1 2\n", "repeated column x"),
+    ("time clk\n0 0\n", "fewer than two rows"),
+    ("time clk\n0 0\n1\n", "1 values under 2 names"),
+    ("time clk\n0 0\n1 abc\n", "not a number: 'abc'"),
+    ("time clk\n0 0\n1 nan\n", "clk is nan"),
+    ("time clk\n0 0\n1 inf\n", "clk is inf"),
+    ("time clk\n0 0\n2 1\n1 2\n", "time does not increase"),
+    ("time clk\n0 0\n1 1\n1 2\n", "time does not increase"),
+])
+def test_load_rejects_bad_table(tmp_path, text, message):
+    path = tmp_path / "t.dat"
+    path.write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        measure.load_table(path)
+
+
+def test_load_names_missing_column(tmp_path):
+    path = tmp_path / "t.dat"
+    path.write_text("time clk\n0 0\n1 1\n")
+    with pytest.raises(MeasureError, match="missing column iout"):
+        measure.load_table(path, ("clk", "iout"))
+
+
+def test_load_names_missing_file(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        measure.load_table(tmp_path / "none.dat")
+
+
+# CROSSINGS AND CYCLES
+
+def test_crossings_interpolate():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    signal = np.array([0.0, 1.0, 0.0, 1.0, 0.0])
+    assert measure.rising_crossings(time, signal, 0.25) == pytest.approx([0.25, 2.25])
+    assert measure.falling_crossings(time, signal, 0.25) == pytest.approx([1.75, 3.75])
+
+
+def test_clock_edges_are_rising():
+    table = case("steady")
+    edges = measure.clock_edges(table["time"], table["clk"])
+    assert edges[:3] == pytest.approx([3e-6, 8e-6, 13e-6])
+    assert len(edges) == 22
+
+
+def test_cycle_means_follow_each_cycle():
+    table = case("steady")
+    edges = measure.clock_edges(table["time"], table["clk"])
+    means = measure.cycle_means(table["time"], table["iout"], edges) * 1e6
+    assert means[:15] == pytest.approx([0.3] * 15, abs=1e-3)
+    assert means[15:] == pytest.approx([0.9, 0.7, 0.8, 0.8, 0.8, 0.8], abs=1e-3)
+
+
+def test_cycle_means_need_a_clock_edge():
+    time = np.linspace(0, 1, 11)
+    with pytest.raises(MeasureError, match="no clock edge"):
+        measure.cycle_means(time, time, [])
+
+
+def test_cycle_means_need_a_whole_cycle():
+    time = np.linspace(0, 1, 11)
+    with pytest.raises(MeasureError, match="shorter than one whole clock cycle"):
+        measure.cycle_means(time, time, [0.5])
+
+
+def test_window_mean_skips_settle_cycles():
+    table = case("steady")
+    edges = measure.clock_edges(table["time"], table["clk"])
+    mean = measure.window_mean(table["time"], table["iout"], edges, settle=15)
+    assert mean == pytest.approx(0.8e-6, rel=1e-7)
+    for settle in (14, 16):
+        assert measure.window_mean(table["time"], table["iout"], edges, settle) != pytest.approx(0.8e-6, rel=1e-3)
+
+
+def test_window_needs_min_cycles():
+    table = case("steady")
+    edges = measure.clock_edges(table["time"], table["clk"])
+    with pytest.raises(MeasureError, match="4 whole cycles after the first 17, need 5"):
+        measure.window_mean(table["time"], table["iout"], edges, settle=17)
+
+
+def test_last_cycles_exclude_partial_tail():
+    table = case("pdown")
+    edges = measure.clock_edges(table["time"], table["clk"])
+    start, stop = measure.last_cycles(edges, 10)
+    assert (start, stop) == pytest.approx((edges[-11], edges[-1]))
+    assert stop < table["time"][-1]
+
+
+# FIGURES
+
+def test_efficiency_known():
+    assert measure.efficiency_pct(0.8e-6, 1.15, 5e-6, 0.40) == pytest.approx(46.0)
+
+
+def test_efficiency_needs_input_power():
+    with pytest.raises(MeasureError, match="input power not positive"):
+        measure.efficiency_pct(0.8e-6, 1.15, -5e-6, 0.40)
+
+
+def test_charge_ratio_known():
+    table = case("reuse_on")
+    edges = measure.clock_edges(table["time"], table["clk"])
+    ratio = measure.charge_ratio(table["time"], table["ipv"], table["iout"], edges, settle=15)
+    assert ratio == pytest.approx(5.0, rel=1e-7)
+
+
+def test_charge_ratio_needs_output_charge():
+    table = case("reuse_on")
+    edges = measure.clock_edges(table["time"], table["clk"])
+    with pytest.raises(MeasureError, match="output charge not positive"):
+        measure.charge_ratio(table["time"], table["ipv"], -table["iout"], edges, settle=15)
+
+
+def test_reuse_gain_sign():
+    assert measure.reuse_gain_pct(5.0, 6.25) == pytest.approx(20.0)
+    assert measure.reuse_gain_pct(6.25, 5.0) == pytest.approx(-25.0)
+
+
+def test_settle_ignores_first_reach():
+    currents = [0.0, 0.5, 0.95, 0.85, 0.92, 0.93, 0.94, 0.95, 0.96]
+    assert measure.settle_cycle(currents, 1.0) == 5
+
+
+def test_settle_counts_exact_threshold():
+    assert measure.settle_cycle([0.5, 0.9, 0.9, 0.9, 0.9, 0.9], 1.0) == 2
+
+
+def test_settle_needs_hold():
+    with pytest.raises(MeasureError, match="never settles.*last 4 cycles, need 5"):
+        measure.settle_cycle([0.5, 0.95, 0.95, 0.95, 0.95], 1.0)
+
+
+def test_settle_never_reaches():
+    with pytest.raises(MeasureError, match="never settles"):
+        measure.settle_cycle([0.5, 0.89, 0.89, 0.89, 0.89, 0.89], 1.0)
+
+
+def test_wake_windows_start_after_enable():
+    table = case("wake")
+    edges = measure.wake_edges(table["time"], table["clk"], table["en"])
+    assert edges[0] == pytest.approx(18e-6)
+    currents = measure.cycle_means(table["time"], table["iout"], edges)
+    assert measure.settle_cycle(currents, 1e-6) == 9
+
+
+@pytest.mark.parametrize("name, expected_ns", [
+    ("gap_rise", 24.0),             # after a gate falls, in half A
+    ("gap_fall", 14.0),             # before a gate rises, in half B
+    ("gap_overlap", -6.0),
+])
+def test_gap_min_known(name, expected_ns):
+    table = case(name)
+    level = 0.1 * table["vck"].mean()
+    gap = measure.gap_min(table["time"], table["p3"], gates(table), level)
+    assert gap * 1e9 == pytest.approx(expected_ns, abs=1e-6)
+
+
+def test_gap_needs_p3_crossing():
+    table = case("gap_rise")
+    with pytest.raises(MeasureError, match="p3 never crosses"):
+        measure.gap_min(table["time"], 0 * table["p3"], gates(table), 0.1)
+
+
+# COMMAND LINE
+
+def run(mode, directory, *options):
+    environment = dict(os.environ, SIGNOFF_DIR=str(directory))
+    return subprocess.run([sys.executable, "-m", "emmer_lift.measure", mode, *options],
+                          cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
+
+
+def figures(result):
+    assert result.returncode == 0, result.stderr
+    pairs = (line.split(" = ") for line in result.stdout.splitlines())
+    return {name: float(value) for name, value in pairs}
+
+
+def copy_cases(directory, **names):
+    for target, source in names.items():
+        shutil.copy(CASES / f"{source}.dat", directory / f"{target}.dat")
+    return directory
+
+
+def test_cli_steady(tmp_path):
+    result = run("steady", copy_cases(tmp_path, steady="steady"))
+    assert figures(result) == pytest.approx({
+        "iout_ua": 0.8, "ipv_ua": 5.0, "iclk_ua": 0.2, "eff_pct": 46.0,
+        "vpv_min_v": 0.394, "gap_min_ns": 20.0,
+    }, rel=1e-5)
+
+
+def test_cli_steady_dir_option(tmp_path):
+    copy_cases(tmp_path, steady="steady")
+    result = run("steady", tmp_path / "elsewhere", "--dir", str(tmp_path), "--settle", "16")
+    assert figures(result)["iout_ua"] == pytest.approx(0.78002, rel=1e-5)
+
+
+def test_cli_reuse(tmp_path):
+    result = run("reuse", copy_cases(tmp_path, reuse_on="reuse_on", reuse_off="reuse_off"))
+    assert figures(result) == pytest.approx({"ratio_on": 5.0, "ratio_off": 6.25, "gain_pct": 20.0}, rel=1e-5)
+
+
+def test_cli_reuse_loss_is_negative(tmp_path):
+    result = run("reuse", copy_cases(tmp_path, reuse_on="reuse_off", reuse_off="reuse_on"))
+    assert figures(result)["gain_pct"] == pytest.approx(-25.0, rel=1e-5)
+
+
+def test_cli_wakeup(tmp_path):
+    result = run("wakeup", copy_cases(tmp_path, wake_ref="wake_ref", wake="wake"))
+    assert figures(result) == pytest.approx(
+        {"cycles": 9, "iref_ua": 1.0, "ifinal_ua": 0.98, "ready_cycles": 14.0}, rel=1e-5)
+
+
+def test_cli_pdown(tmp_path):
+    result = run("pdown", copy_cases(tmp_path, pdown="pdown"))
+    assert figures(result) == pytest.approx({"ivout_na": 4.0, "iseq_na": 1.5, "vck_v": 0.012}, rel=1e-5)
+
+
+# BAD INPUT ON THE COMMAND LINE
+
+def rewrite(path, change):
+    rows = [line.split() for line in path.read_text().splitlines()]
+    path.write_text("\n".join(" ".join(row) for row in change(rows)) + "\n")
+
+
+def first_cycle_only(rows):
+    return [row for row in rows if row[0] == "time" or float(row[0]) < 6e-6]
+
+
+def clock_stopped(rows):
+    column = rows[0].index("clk")
+    return [rows[0]] + [row[:column] + ["0"] + row[column + 1:] for row in rows[1:]]
+
+
+def nan_in_iout(rows):
+    rows[100][rows[0].index("iout")] = "nan"
+    return rows
+
+
+def text_in_iout(rows):
+    rows[100][rows[0].index("iout")] = "abc"
+    return rows
+
+
+def rows_swapped(rows):
+    rows[100], rows[101] = rows[101], rows[100]
+    return rows
+
+
+def short_row(rows):
+    rows[100] = rows[100][:-1]
+    return rows
+
+
+def iout_dropped(rows):
+    column = rows[0].index("iout")
+    return [row[:column] + row[column + 1:] for row in rows]
+
+
+def negated(name):
+    def change(rows):
+        column = rows[0].index(name)
+        return [rows[0]] + [row[:column] + [str(-float(row[column]))] + row[column + 1:] for row in rows[1:]]
+    return change
+
+
+@pytest.mark.parametrize("change, message", [
+    (first_cycle_only, "shorter than one whole clock cycle"),
+    (clock_stopped, "no clock edge"),
+    (nan_in_iout, "iout is nan"),
+    (text_in_iout, "not a number"),
+    (rows_swapped, "time does not increase"),
+    (short_row, "values under 14 names"),
+    (iout_dropped, "missing column iout"),
+    (negated("ipv"), "input power not positive"),
+])
+def test_cli_steady_rejects(tmp_path, change, message):
+    rewrite(copy_cases(tmp_path, steady="steady") / "steady.dat", change)
+    result = run("steady", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert message in result.stderr
+
+
+def test_cli_rejects_missing_file(tmp_path):
+    result = run("pdown", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "pdown.dat: no such file" in result.stderr
+
+
+def test_cli_rejects_ready_that_never_rises(tmp_path):
+    result = run("wakeup", copy_cases(tmp_path, wake_ref="wake_ref", wake="wake_not_ready"))
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "READY never rises" in result.stderr
+
+
+def test_cli_rejects_current_that_never_settles(tmp_path):
+    result = run("wakeup", copy_cases(tmp_path, wake_ref="wake_ref", wake="wake_never"))
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "never settles" in result.stderr
+
+
+def test_cli_rejects_output_charge_reversed(tmp_path):
+    copy_cases(tmp_path, reuse_on="reuse_on", reuse_off="reuse_off")
+    rewrite(tmp_path / "reuse_off.dat", negated("iout"))
+    result = run("reuse", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "reuse_off.dat: output charge not positive" in result.stderr
+
+
+def test_cli_rejects_too_few_pdown_cycles(tmp_path):
+    result = run("pdown", copy_cases(tmp_path, pdown="pdown"), "--cycles", "40")
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+# CASE FILES
+
+def test_cases_are_up_to_date(tmp_path):
+    subprocess.run([sys.executable, str(CASES / "make_cases.py"), str(tmp_path)], check=True, timeout=60)
+    for made in sorted(tmp_path.glob("*.dat")):
+        assert made.read_bytes() == (CASES / made.name).read_bytes(), made.name
+    assert {path.name for path in tmp_path.glob("*.dat")} == {path.name for path in CASES.glob("*.dat")}

@@ -1,0 +1,51 @@
+# Design notes
+
+Each entry is a design failure met while building the macro: what failed, its cause and its fix.
+Figures name the run that made them. Unless an entry says otherwise they come from schematics,
+with the estimated wire loads that each block file marks.
+
+## Core switches: no device meets the end-of-transfer sizing rule
+
+**What failed.** The first sizing rule for the charge-transfer switches was R*C <= T/10 at the
+end-of-transfer gate drive at ss_cold, with reverse leakage at ff_hot at most 2 % of the charge
+moved in a half period. `make sweep` (scripts/switch_sweep.py) biases each candidate as the core
+gates it at VPV 0.40 V and VOUT 1.15 V, so that the stage step g is 0.25 V: on at |Vgs| = 2g with
+20 mV across it (ss_cold), off at |Vgs| = g with VPV across it (ff_hot), against 20 pF and 5 us.
+An excerpt of its table:
+
+| device | W (um) | R on, ss_cold (kohm) | R*C / T | leakage, ff_hot (nA) | leaked share of Q (%) |
+|---|---|---|---|---|---|
+| nfet_01v8_lvt L 0.15 | 8 | 220 | 0.88 | 113 | 9.4 |
+| nfet_01v8_lvt L 0.5 | 3 | 119 | 0.47 | 15.4 | 1.3 |
+| nfet_01v8_lvt L 0.5 | 4 | 82 | 0.33 | 21.6 | 1.8 |
+| pfet_01v8_lvt L 0.35 | 8 | 40 | 0.16 | 9,520 | 794 |
+| pfet_01v8_lvt L 1.2 | 6 | 816 | 3.3 | 214 | 18 |
+| pfet_01v8 L 0.15 | 8 | 4,690 | 19 | 112 | 9.4 |
+
+No device and width meets both halves of the rule. pfet_01v8_lvt at its minimum length is the only
+one fast enough, and at ff_hot it is simply on at |Vgs| = g. pfet_01v8 is far too slow at 0.5 V.
+
+**Cause.** The gate drive that separates on from off is the clock swing VPV less the ripple, so
+about g. The threshold of pfet_01v8_lvt moves by more than that between ss at 0 C and ff at 70 C.
+The rule also takes the worst point of the transfer as if it lasted the whole half period, while
+most of the charge moves at the start, where |Vgs| is about g + VPV.
+
+**Fix.** Two findings of the sweep set the devices. nfet_01v8_lvt conducts better at L 0.5 um
+than at 0.15 um (its halo implant raises the threshold of short devices), so the NMOS pairs are
+W 3 um, L 0.5 um. pfet_01v8_lvt loses most of its leakage between L 0.35 and 1.2 um, so the PMOS
+pairs are W 6 um, L 1.2 um. The final choice was made on the whole circuit's net current, which
+is what the rule stood for: the steady bench gives the figures in the README at every corner.
+The model will carry the switches as I(Vgs, Vds) tables, since a single R misses exactly this.
+
+## Wake-up held back by the gate-only fourth cell
+
+**What failed.** From discharged nodes the core took about 20 cycles to reach 90 % of its steady
+current at ss_cold. This was a scratch run of the core alone, its bottom plates driven by the
+bench through 1 kohm, which is not kept in the repository.
+
+**Cause.** The stage-3 NMOS pair is gated from the fourth cell, whose cross-coupled pair charges
+its two 1.8 pF caps from VCORE. At minimum width (0.42 um, L 0.5 um) that pair needed most of the
+wake-up to lift the gates to their pumping level, and stage 3 stayed weak until then.
+
+**Fix.** The fourth cell's pair is W 4 um. The same scratch run then reached 90 % in 10 cycles.
+The own-stage start-up pairs made no difference to that run, so they stay at minimum size.

@@ -1,0 +1,24 @@
+# Synthetic bench records
+
+The `.dat` files here are written by `make_cases.py` (`python3 tests/cases/make_cases.py`) in
+the form of ngspice's `wrdata` after `set wr_singlescale` and `set wr_vecnames`: a header of names,
+then one row per time point. Edit the generator and run it again rather than editing a file;
+`test_cases_are_up_to_date` fails when they disagree.
+
+Every signal is piecewise linear with its breakpoints on the written time points, so the
+trapezoid means are exact. The clock period is 5 us, its first rising edge at 3 us.
+
+| file | known answer |
+| --- | --- |
+| steady.dat | after 15 cycles: iout 0.8 uA, ipv 5 uA, iclk 0.2 uA, eff 46 %, vpv min 0.394 V, gap 20 ns |
+| reuse_on.dat, reuse_off.dat | ratio 5.0 and 6.25, gain 20 % |
+| wake_ref.dat | iout 1.0 uA after 15 cycles |
+| wake.dat | reaches 90 % at window 5, dips at window 7, settles at 9 cycles; last 5 cycles 0.98 uA; READY 14 cycles after EN |
+| wake_not_ready.dat | as wake.dat, READY never rises |
+| wake_never.dat | peaks at 89 % of the reference |
+| pdown.dat | last 10 cycles: ivout 4 nA, iseq 1.5 nA, vck 0.012 V |
+| gap_rise.dat, gap_fall.dat, gap_overlap.dat | gap 24 ns, 14 ns, -6 ns at 10 % of vck = 1.0 V |
+
+Each steady-type record is different before its window, in its first two window cycles (raised
+then lowered by the same amount) and in the part cycle after its last edge, so a window taken
+from the wrong edges or the wrong count gives another mean.
