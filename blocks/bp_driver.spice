@@ -17,4 +17,11 @@ XMLP2 GL DNB VCK VCK sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 * OUTPUT STAGE
 XMH VPV GH BP VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58  ; 1.8 kohm at ss_cold, Vgs 0.75 V, Vsb 0.4 V
 XML BP GL VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58      ; 1.2 kohm at ss_cold
+
+* ESTIMATED WIRE LOADS (removed once the driver is drawn)
+CWGH GH VSS 5f
+CWGL GL VSS 5f
+CWBP BP VSS 50f
+CWPV VPV VSS 50f
+
 .ends

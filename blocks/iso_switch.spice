@@ -19,4 +19,10 @@ XMhead VCK head_gate VDDA VDDA sky130_fd_pr__pfet_01v8 w=640 l=0.25 ad=185.6 as=
 * VDDA in sleep. A weak pull-down on the header's own gate takes VCK to VSS instead.
 XMclamp VCK head_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pA when off; beats the header leakage in sleep
 
+* ESTIMATED WIRE LOADS (removed once the switches are drawn)
+* VCK runs to the generator and both driver tapers.
+CWCK VCK VSS 100f
+CWIG iso_gate VSS 10f
+CWHG head_gate VSS 20f
+
 .ends

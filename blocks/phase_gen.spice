@@ -73,4 +73,11 @@ XMRP2 P3B E2B VCK VCK sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 XMRP3 P3B REUSE_EN VCK VCK sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XMRN4 P3 P3B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  ; reuse NMOS gate, fast fall
 XMRP4 P3 P3B VCK VCK sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+
+* ESTIMATED WIRE LOADS (removed once the generator is drawn)
+* P1 and P2 each run to both drivers, P3 to the reuse switch in the core.
+CWP1 P1 VSS 20f
+CWP2 P2 VSS 20f
+CWP3 P3 VSS 20f
+
 .ends

@@ -13,15 +13,19 @@ isolation switches cut the output and the clock rail in sleep. A SystemVerilog s
 the clock on EN and raises READY after a counted wake-up.
 
 ```
-                 VPV (0.35..0.45 V through 1 kohm)
-                  |                          |
-CLK ---->+--------+-+  CKG  +-----------+ P1 +------------+ BPA  +--------------+ VCORE +------------+
-EN ----->| wake_seq |------>| phase_gen |--->| bp_driver  |----->| dickson_core |------>| iso_switch |--> VOUT
-RESET_N->|  (VDDD)  |       |  (VCK)    | P2 | A and B    | BPB  | 3 stages,    |       | isolation  |
-READY <--+----------+       +-----------+--->| (VCK, VPV) |----->| 6 x 20 pF,   |  VCK  | and header |<-- VDDA
-              |   PON    REUSE_EN -->  | P3  +------------+      | reuse switch |<------|            |
-              |                        +---------------------------->           |       +------------+
-              +--------------------------------------------------------------------------> PON
+                                                    VPV (0.35..0.45 V through 1 kohm)
+                                                        |                         |
+          +----------+  CKG  +-----------+ P1, P2 +-----------+  BPA, BPB  +--------------+
+CLK ----->|          |------>| phase_gen |------->| bp_driver |----------->| dickson_core |
+EN ------>| wake_seq |       |  on VCK   |   P3   |  A and B  |            | 3 stages,    |
+RESET_N ->|  on VDDD |       |           |---+    +-----------+            | 6 x 20 pF    |
+READY <---|          |       +-----------+   +------------------------->  | reuse switch |
+          +----------+        ^ REUSE_EN                                 +--------------+
+               | PON                                                            | VCORE
+               |             +-----------------------------------+              |
+               +------------>|            iso_switch             |<-------------+
+                             | VDDA -> VCK header, VCORE -> VOUT |------------------------> VOUT
+                             +-----------------------------------+
 ```
 
 ## Results

@@ -49,3 +49,21 @@ wake-up to lift the gates to their pumping level, and stage 3 stayed weak until 
 
 **Fix.** The fourth cell's pair is W 4 um. The same scratch run then reached 90 % in 10 cycles.
 The own-stage start-up pairs made no difference to that run, so they stay at minimum size.
+
+## Kit flops and delay stages misread at ngspice's default tolerance
+
+**What failed.** At ngspice's default reltol of 1e-3, sequencer flops in the kit-cell netlist
+sometimes changed state on a falling CLK edge, so that READY came a cycle early or PON came too
+soon, depending on the corner and the integration method. The same setting gave a smallest gap
+between an output stage and clk3 of 1.1 ns at tt, and a reuse gain of 0.58 %.
+
+**Cause.** The edges inside a flop are tens of picoseconds apart while the clock edge itself takes
+5 ns, and the loose tolerance let the time step straddle them. The starved delay stages of
+phase_gen were misintegrated in the same way. The gate-level netlist behaves correctly in Icarus
+with the kit's Verilog models.
+
+**Fix.** Every simulation now runs at reltol 1e-4 (`[spice] options` in signoff/emmer_lift.toml),
+which costs about 2.3 times the run time. In `signoff run signoff/emmer_lift.toml` the gap at tt
+is then 10.3 ns, the reuse gain 1.25 %, and READY rises 23.5 cycles after EN at every corner, as
+the sequencer's count says. The wakeup bench prints that figure (ready_cycles) so that a
+misbehaving sequencer shows in every run.
