@@ -49,8 +49,9 @@ XSA3 D2 B3 A3 D2 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4
 XSB3 D2 A3 B3 D2 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * CHARGE REUSE
-* W 5 um: about 1 kohm at Vgs 0.95 V, so the share settles within a P3 pulse against the bottom-plate parasitics
-XNR BPA P3 BPB VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* W 1.5 um: the share's R*C is about 2 ns against some 1.3 pF, well inside a P3 pulse; its gate
+* charge is paid from VOUT twice a period, so it is kept no wider
+XNR BPA P3 BPB VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * ESTIMATED WIRE LOADS (removed once the core is drawn)
 * Bottom plates: met3 plate and its strap over field, about 0.2 pF for each 20 pF cap.

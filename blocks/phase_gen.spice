@@ -75,9 +75,11 @@ XMRN4 P3 P3B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.
 XMRP4 P3 P3B VCK VCK sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 
 * ESTIMATED WIRE LOADS (removed once the generator is drawn)
-* P1 and P2 each run to both drivers, P3 to the reuse switch in the core.
-CWP1 P1 VSS 20f
-CWP2 P2 VSS 20f
-CWP3 P3 VSS 20f
+* P1 and P2 each run about 200 um to both drivers. The generator is placed at the reuse switch's
+* edge of the core, so that P3 runs under 100 um: its charge is paid from VOUT twice a period
+* and comes straight off the reuse gain.
+CWP1 P1 VSS 10f
+CWP2 P2 VSS 10f
+CWP3 P3 VSS 5f
 
 .ends

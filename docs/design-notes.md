@@ -67,3 +67,19 @@ which costs about 2.3 times the run time. In `signoff run signoff/emmer_lift.tom
 is then 10.3 ns, the reuse gain 1.25 %, and READY rises 23.5 cycles after EN at every corner, as
 the sequencer's count says. The wakeup bench prints that figure (ready_cycles) so that a
 misbehaving sequencer shows in every run.
+
+## Charge reuse eaten by its own gate charge
+
+**What failed.** Once the generator's outputs carried estimated wire loads (20 fF on each of P1,
+P2 and P3), `signoff run` gave a reuse gain of 0.43 % at tt, under the specification's 0.5 %.
+Reuse cut the photodiode current by 1.8 % (4.568 to 4.484 uA), but the VOUT current of the clock
+path rose by 15 nA (0.122 to 0.137 uA), and that comes straight off the net output charge.
+
+**Cause.** P3 swings twice a period, and with REUSE_EN low it does not swing at all, so the whole
+charge of the P3 net is a cost of reuse: the route, the reuse switch's gate (W 5 um) and the last
+stage of the generator, about 36 fF at 400 kHz and 1.15 V.
+
+**Fix.** The generator is placed at the reuse switch's edge of the core, so that P3 runs under
+100 um (estimated 5 fF), and the reuse switch is W 1.5 um, whose share still settles in about
+2 ns against a pulse of over 20 ns. `signoff sim signoff/emmer_lift.toml reuse --corner tt` then
+gave a gain of 1.32 %. The layout must keep that placement.
