@@ -30,18 +30,19 @@ READY <---|          |       +-----------+   +------------------------->  | reus
 
 ## Results
 
-From `signoff run signoff/emmer_lift.toml` on 2026-12-22, every block as a schematic with its
-estimated wire loads (the core is not drawn yet). Mismatch is 8 fixed-seed samples at tt.
+From `signoff run signoff/emmer_lift.toml` in a CI run (`.ci/run` on a clean clone) on 2026-12-22,
+every block as a schematic with its estimated wire loads (the core is not drawn yet). Mismatch is
+8 fixed-seed samples at tt.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| net current into VOUT at 1.15 V | >= 0.5 uA | 0.983 | 0.607 | 0.715 | met on the schematic |
-| same, mismatch (worst of 8) | >= 0.5 uA | 0.979 | | | met on the schematic |
-| efficiency, clock path counted | >= 35 % (45 % stretch) | 63.0 | 59.5 | 49.5 | met on the schematic |
-| charge-reuse gain | >= 0.5 % | 1.25 | | | met on the schematic |
+| net current into VOUT at 1.15 V | >= 0.5 uA | 0.971 | 0.595 | 0.702 | met on the schematic |
+| same, mismatch (worst of 8) | >= 0.5 uA | 0.967 | | | met on the schematic |
+| efficiency, clock path counted | >= 35 % (45 % stretch) | 62.3 | 58.4 | 48.6 | met on the schematic |
+| charge-reuse gain | >= 0.5 % | 1.32 | | | met on the schematic |
 | wake-up to 90 % at VOUT 1.10 V | <= 40 cycles (20 stretch) | 9 | 15 | 7 | met on the schematic |
-| power-down current from VOUT at 1.6 V | <= 10 nA | 0.018 | 0.059 | 0.110 | met on the schematic |
-| clock-path current from VOUT | <= 0.3 uA | 0.113 | | | met on the schematic |
+| power-down current from VOUT at 1.6 V | <= 10 nA | 0.018 | 0.058 | 0.110 | met on the schematic |
+| clock-path current from VOUT | <= 0.3 uA | 0.124 | | | met on the schematic |
 | model against extracted transistors | <= 10 % | | | | pending: no model yet |
 | sequencer bench, reset test, flow | | | | | pending: not built yet |
 
@@ -49,9 +50,9 @@ The same run also printed these figures, which no row limits:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| minimum VPV while pumping (V) | 0.365 | 0.377 | 0.356 |
-| smallest gap between an output stage and clk3 (ns) | 10.3 | 13.3 | 7.7 |
-| sequencer current from VDDD asleep, 1.6 V (nA) | 1.80 | 1.41 | 4.53 |
+| minimum VPV while pumping (V) | 0.368 | 0.380 | 0.359 |
+| smallest gap between an output stage and clk3 (ns) | 10.1 | 13.0 | 7.9 |
+| sequencer current from VDDD asleep, 1.6 V (nA) | 1.80 | 1.43 | 4.53 |
 | VCK asleep (V) | 0.000 | 0.000 | 0.000 |
 | EN to READY (cycles) | 23.5 | 23.5 | 23.5 |
 
@@ -72,7 +73,7 @@ run ends `SIGNOFF OPEN`, and `make test` prints that list.
 `make seq` synthesises the sequencer onto sky130_fd_sc_hd, writing `build/wake_seq.spice`.
 
 CI (`.ci/run`) installs what it uses and runs `make test`. Its wall time on this machine's
-8 cores was about 9 minutes, most of it the whole-circuit benches.
+8 cores was 479 s in the run above, of which `signoff run` took 470 s.
 
 ## Pins
 

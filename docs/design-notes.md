@@ -63,9 +63,8 @@ phase_gen were misintegrated in the same way. The gate-level netlist behaves cor
 with the kit's Verilog models.
 
 **Fix.** Every simulation now runs at reltol 1e-4 (`[spice] options` in signoff/emmer_lift.toml),
-which costs about 2.3 times the run time. In `signoff run signoff/emmer_lift.toml` the gap at tt
-is then 10.3 ns, the reuse gain 1.25 %, and READY rises 23.5 cycles after EN at every corner, as
-the sequencer's count says. The wakeup bench prints that figure (ready_cycles) so that a
+which costs about 2.3 times the run time. In the CI run recorded in the README the gap at tt is
+10.1 ns, and READY rises 23.5 cycles after EN at every corner, as the sequencer's count says. The wakeup bench prints that figure (ready_cycles) so that a
 misbehaving sequencer shows in every run.
 
 ## Charge reuse eaten by its own gate charge
@@ -82,4 +81,5 @@ stage of the generator, about 36 fF at 400 kHz and 1.15 V.
 **Fix.** The generator is placed at the reuse switch's edge of the core, so that P3 runs under
 100 um (estimated 5 fF), and the reuse switch is W 1.5 um, whose share still settles in about
 2 ns against a pulse of over 20 ns. `signoff sim signoff/emmer_lift.toml reuse --corner tt` then
-gave a gain of 1.32 %. The layout must keep that placement.
+gave a gain of 1.32 %, as did the CI run recorded in the README. The layout must keep that
+placement.

@@ -11,7 +11,7 @@ schematics with estimated wire loads, in the run recorded in the README.
 | DR1 switches gated from their own stage | `make sweep` (device sweep at ss_cold and ff_hot); rows iout and efficiency at every corner | neighbour-stage gating built; sweep in docs/design-notes.md; iout and efficiency met at every corner |
 | DR2 NMOS body at VSS | blocks/dickson_core.spice (each NMOS body on D(k-1)); iout at ss_cold | bodies on D(k-1); iout at ss_cold met |
 | DR3 sizing rule at Vgs = VPV | `make sweep` at the end-of-transfer Vgs; model_agreement | no device meets the rule at 2g (design notes); devices chosen on the whole circuit; the model is not built yet, so model_agreement is pending |
-| DR4 top-plate parasitic beta | hand count from the core netlist; efficiency at ss_cold | about 1 % of C from gates, junctions and the estimated wires; efficiency at ss_cold met; the extracted beta comes with the layout and the model |
+| DR4 top-plate parasitic beta | hand count from the device areas in blocks/dickson_core.spice; efficiency at ss_cold | about 0.18 pF on a flying node (75 fF of gates at about 8.4 fF/um2, 5 fF of junctions, 0.1 pF of estimated wire), 0.9 % of C; efficiency at ss_cold met; the extracted beta comes with the layout and the model |
 | DR5 reuse switch against a conducting driver | steady prints gap_min_ns at every corner; reuse_gain | gap_min_ns above 0 at every corner; reuse_gain met at tt |
 | DR6 driver budget and the 1 kohm source | steady prints vpv_min_v at every corner | printed at every corner |
 | DR7 gate drivers on the switched rail | pdown prints ivout_na and vck_v at every corner | both gate drivers on VDDA; VCK collapses in sleep; pdown met |
