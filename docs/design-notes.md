@@ -54,29 +54,33 @@ The own-stage start-up pairs made no difference to that run, so they stay at min
 
 **What failed.** At ngspice's default reltol of 1e-3, sequencer flops in the kit-cell netlist
 sometimes changed state on a falling CLK edge, so that READY came a cycle early or PON came too
-soon, depending on the corner and the integration method. The same setting gave a smallest gap
-between an output stage and clk3 of 1.1 ns at tt, and a reuse gain of 0.58 %.
+soon, depending on the corner and the integration method. That was seen on a scratch bench of
+the sequencer alone, which is not kept. In `signoff sim signoff/emmer_lift.toml steady --corner tt`
+the same setting gave a smallest gap between an output stage and clk3 of 1.1 ns, and the first
+whole `signoff run` gave a reuse gain of 0.58 %.
 
 **Cause.** The edges inside a flop are tens of picoseconds apart while the clock edge itself takes
 5 ns, and the loose tolerance let the time step straddle them. The starved delay stages of
-phase_gen were misintegrated in the same way. The gate-level netlist behaves correctly in Icarus
-with the kit's Verilog models.
+phase_gen were misintegrated in the same way. On the same scratch bench, a tighter time step
+removed the wrong-edge changes, and the gate-level netlist ran correctly in Icarus with the kit's
+Verilog models.
 
 **Fix.** Every simulation now runs at reltol 1e-4 (`[spice] options` in signoff/emmer_lift.toml),
 which costs about 2.3 times the run time. In the CI run recorded in the README the gap at tt is
-10.1 ns, and READY rises 23.5 cycles after EN at every corner, as the sequencer's count says. The wakeup bench prints that figure (ready_cycles) so that a
-misbehaving sequencer shows in every run.
+10.1 ns, and READY rises 23.5 cycles after EN at every corner, as the sequencer's count says.
+The wakeup bench prints that figure (ready_cycles), so that a misbehaving sequencer shows in
+every run.
 
 ## Charge reuse eaten by its own gate charge
 
 **What failed.** Once the generator's outputs carried estimated wire loads (20 fF on each of P1,
-P2 and P3), `signoff run` gave a reuse gain of 0.43 % at tt, under the specification's 0.5 %.
-Reuse cut the photodiode current by 1.8 % (4.568 to 4.484 uA), but the VOUT current of the clock
+P2 and P3), the first clean-clone CI run (`signoff run`) gave a reuse gain of 0.43 % at tt, under
+the specification's 0.5 %. Reuse cut the photodiode current by 1.8 % (4.568 to 4.484 uA), but the VOUT current of the clock
 path rose by 15 nA (0.122 to 0.137 uA), and that comes straight off the net output charge.
 
 **Cause.** P3 swings twice a period, and with REUSE_EN low it does not swing at all, so the whole
 charge of the P3 net is a cost of reuse: the route, the reuse switch's gate (W 5 um) and the last
-stage of the generator, about 36 fF at 400 kHz and 1.15 V.
+stage of the generator, about 36 fF by estimate, charged at 400 kHz from 1.15 V.
 
 **Fix.** The generator is placed at the reuse switch's edge of the core, so that P3 runs under
 100 um (estimated 5 fF), and the reuse switch is W 1.5 um, whose share still settles in about
