@@ -1,33 +1,35 @@
+.param stage_step={(vout-vdd)/3} period=5u edge=5n
+
 * PHOTODIODE AND HELD STORAGE RAIL
-VSRC src 0 {vdd}
-RPV src vpv 1k
+VSOURCE source 0 {vdd}
+RSOURCE source vpv 1k
 VRAIL rail 0 {vout}
-VAMO rail vout_pin 0
-VAMA rail vdda_pin 0
-VAMD rail vddd_pin 0
+VMETER_VOUT rail vout_pin 0
+VMETER_VDDA rail vdda_pin 0
+VMETER_VDDD rail vddd_pin 0
 
 * CLOCK AND CONTROLS THROUGH 1 KOHM
-VCLK clk_src 0 pulse(0 {vo} {per/2} {edge} {edge} {per/2-edge} {per})
-RCLK clk_src clk 1k
-VRST rst_src 0 pwl(0 0 1u 0 {1u+edge} {vo})
-RRST rst_src rst_n 1k
-VEN en_src 0 pwl(0 0 {en_at} 0 {en_at+edge} {vo})
-REN en_src en 1k
-VREU reuse_src 0 {reuse*vo}
-RREU reuse_src reuse_en 1k
+VCLK clk_source 0 pulse(0 {vout} {period/2} {edge} {edge} {period/2-edge} {period})
+RCLK clk_source clk 1k
+VRESET reset_source 0 pwl(0 0 1u 0 {1u+edge} {vout})
+RRESET reset_source reset_n 1k
+VEN en_source 0 pwl(0 0 {en_at} 0 {en_at+edge} {vout})
+REN en_source en 1k
+VREUSE reuse_source 0 {reuse*vout}
+RREUSE reuse_source reuse_en 1k
 
-XDUT vpv vout_pin vdda_pin vddd_pin 0 clk en rst_n reuse_en ready emmer_lift
+XDUT vpv vout_pin vdda_pin vddd_pin 0 clk en reset_n reuse_en ready emmer_lift
 
 * INITIAL NODES
 * With charged = 1 the DC nodes sit at their stage levels and the flying caps at their low-phase
 * levels, so that a steady record settles in a few cycles instead of a hundred. With charged = 0
 * every internal node starts discharged.
-.ic v(vpv)={charged*vp} v(xdut.vcore)={charged*vo} v(xdut.vck)={charged*vo}
-+ v(xdut.xcore.d1)={charged*(vp+step)} v(xdut.xcore.d2)={charged*(vp+2*step)}
-+ v(xdut.xcore.a1)={charged*vp} v(xdut.xcore.b1)={charged*vp}
-+ v(xdut.xcore.a2)={charged*(vp+step)} v(xdut.xcore.b2)={charged*(vp+step)}
-+ v(xdut.xcore.a3)={charged*(vp+2*step)} v(xdut.xcore.b3)={charged*(vp+2*step)}
-+ v(xdut.xcore.a4)={charged*vo} v(xdut.xcore.b4)={charged*vo}
+.ic v(vpv)={charged*vdd} v(xdut.vcore)={charged*vout} v(xdut.vck)={charged*vout}
++ v(xdut.xcore.d1)={charged*(vdd+stage_step)} v(xdut.xcore.d2)={charged*(vdd+2*stage_step)}
++ v(xdut.xcore.a1)={charged*vdd} v(xdut.xcore.b1)={charged*vdd}
++ v(xdut.xcore.a2)={charged*(vdd+stage_step)} v(xdut.xcore.b2)={charged*(vdd+stage_step)}
++ v(xdut.xcore.a3)={charged*(vdd+2*stage_step)} v(xdut.xcore.b3)={charged*(vdd+2*stage_step)}
++ v(xdut.xcore.a4)={charged*vout} v(xdut.xcore.b4)={charged*vout}
 
-.save v(clk) v(en) v(ready) v(src) v(vpv) v(rail) i(vsrc) i(vamo) i(vama) i(vamd) v(xdut.vck) v(xdut.p3)
-+ v(xdut.xdrva.gh) v(xdut.xdrva.gl) v(xdut.xdrvb.gh) v(xdut.xdrvb.gl)
+.save v(clk) v(en) v(ready) v(source) v(vpv) v(rail) i(vsource) i(vmeter_vout) i(vmeter_vdda) i(vmeter_vddd)
++ v(xdut.vck) v(xdut.p3) v(xdut.xdrva.gh) v(xdut.xdrva.gl) v(xdut.xdrvb.gh) v(xdut.xdrvb.gl)

@@ -1,6 +1,5 @@
 emmer-lift pdown: sleep current from VOUT with EN low and CLK running
 .include blocks/emmer_lift.spice
-.param vo={vout} vp={vdd} step={(vout-vdd)/3} per=5u edge=5n
 .param reuse=1 en_at=1 charged=1
 .include benches/fixture.inc
 

@@ -1,6 +1,5 @@
 emmer-lift reuse: input charge per output charge with clk3 running and held low
 .include blocks/emmer_lift.spice
-.param vo={vout} vp={vdd} step={(vout-vdd)/3} per=5u edge=5n
 .param reuse=1 en_at=0.5u charged=1
 .include benches/fixture.inc
 .tran 2n 125u 0 40n uic

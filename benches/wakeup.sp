@@ -1,6 +1,5 @@
 emmer-lift wakeup: cycles from EN to 90 % of the steady current, from discharged nodes
 .include blocks/emmer_lift.spice
-.param vo={vout} vp={vdd} step={(vout-vdd)/3} per=5u edge=5n
 .param reuse=1 en_at=0.5u charged=1
 .include benches/fixture.inc
 .tran 2n 125u 0 40n uic

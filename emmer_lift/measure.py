@@ -11,6 +11,7 @@ STEADY_COLUMNS = ("clk", "vsrc", "vpv", "ipv", "iout", "iclk", "vout", "vck",
 REUSE_COLUMNS = ("clk", "ipv", "iout")
 WAKE_COLUMNS = ("clk", "en", "iout", "ready")
 PDOWN_COLUMNS = ("clk", "ivout", "iseq", "vck")
+CORE_COLUMNS = ("clk", "ipv", "iout")
 GATES = ("gh_a", "gl_a", "gh_b", "gl_b")
 FINAL_CYCLES = 5                # wake-up: cycles averaged for ifinal
 
@@ -290,6 +291,15 @@ def steady(directory, settle=15, min_cycles=5, frac=0.1):
     }
 
 
+def core(directory, settle=15, min_cycles=5):
+    path = directory / "core.dat"
+    table = load_table(path, CORE_COLUMNS)
+    with _about(path):
+        time = table["time"]
+        start, stop = cycle_window(clock_edges(time, table["clk"]), settle, min_cycles)
+        return {name + "_ua": mean_between(time, table[name], start, stop) * 1e6 for name in ("iout", "ipv")}
+
+
 def reuse(directory, settle=15, min_cycles=5):
     ratios = {}
     for case in ("on", "off"):
@@ -362,7 +372,7 @@ def _fraction(text):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m emmer_lift.measure",
                                      description="Figures of the emmer-lift benches from their wrdata files.")
-    parser.add_argument("mode", choices=("steady", "reuse", "wakeup", "pdown"))
+    parser.add_argument("mode", choices=("steady", "core", "reuse", "wakeup", "pdown"))
     parser.add_argument("--dir", type=Path, help="folder of the data files (default $SIGNOFF_DIR)")
     parser.add_argument("--settle", type=_count, default=15, help="cycles skipped before the window (15)")
     parser.add_argument("--min-cycles", type=_positive, default=5, help="fewest whole cycles in the window (5)")
@@ -380,6 +390,8 @@ def main(argv=None):
     try:
         if args.mode == "steady":
             figures = steady(directory, args.settle, args.min_cycles, args.frac)
+        elif args.mode == "core":
+            figures = core(directory, args.settle, args.min_cycles)
         elif args.mode == "reuse":
             figures = reuse(directory, args.settle, args.min_cycles)
         elif args.mode == "wakeup":

@@ -243,6 +243,16 @@ def test_cli_steady_dir_option(tmp_path):
     assert figures(result)["iout_ua"] == pytest.approx(0.78002, rel=1e-5)
 
 
+def test_cli_core(tmp_path):
+    result = run("core", copy_cases(tmp_path, core="core"))
+    assert figures(result) == pytest.approx({"iout_ua": 0.7, "ipv_ua": 0.75}, rel=1e-5)
+
+
+def test_cli_core_window_follows_settle(tmp_path):
+    result = run("core", copy_cases(tmp_path, core="core"), "--settle", "14")
+    assert figures(result)["iout_ua"] != pytest.approx(0.7, rel=1e-3)
+
+
 def test_cli_reuse(tmp_path):
     result = run("reuse", copy_cases(tmp_path, reuse_on="reuse_on", reuse_off="reuse_off"))
     assert figures(result) == pytest.approx({"ratio_on": 5.0, "ratio_off": 6.25, "gain_pct": 20.0}, rel=1e-5)
@@ -325,6 +335,19 @@ def negated(name):
 def test_cli_steady_rejects(tmp_path, change, message):
     rewrite(copy_cases(tmp_path, steady="steady") / "steady.dat", change)
     result = run("steady", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert message in result.stderr
+
+
+@pytest.mark.parametrize("change, message", [
+    (iout_dropped, "missing column iout"),
+    (first_cycle_only, "shorter than one whole clock cycle"),
+    (text_in_iout, "not a number"),
+])
+def test_cli_core_rejects(tmp_path, change, message):
+    rewrite(copy_cases(tmp_path, core="core") / "core.dat", change)
+    result = run("core", tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
     assert message in result.stderr

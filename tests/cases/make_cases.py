@@ -200,6 +200,7 @@ CASES = {
     "reuse_on": (steady_case(iout=0.8, ipv=4.0), STEADY_NAMES),
     "reuse_off": (steady_case(iout=0.8, ipv=5.0), STEADY_NAMES),
     "wake_ref": (steady_case(iout=1.0, ipv=5.0), STEADY_NAMES),
+    "core": (steady_case(iout=0.7, ipv=0.75), "clk ipv iout"),
     "wake": (wake_case(SETTLING), "clk en iout ready"),
     "wake_never": (wake_case(NEVER), "clk en iout ready"),
     "wake_not_ready": (wake_case(SETTLING, ready_cycle=None), "clk en iout ready"),

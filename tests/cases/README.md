@@ -13,6 +13,7 @@ trapezoid means are exact. The clock period is 5 us, its first rising edge at 3 
 | steady.dat | after 15 cycles: iout 0.8 uA, ipv 5 uA, iclk 0.2 uA, eff 46 %, vpv min 0.394 V, gap 20 ns |
 | reuse_on.dat, reuse_off.dat | ratio 5.0 and 6.25, gain 20 % |
 | wake_ref.dat | iout 1.0 uA after 15 cycles |
+| core.dat | after 15 cycles: iout 0.7 uA, ipv 0.75 uA |
 | wake.dat | reaches 90 % at window 5, dips at window 7, settles at 9 cycles; last 5 cycles 0.98 uA; READY 14 cycles after EN |
 | wake_not_ready.dat | as wake.dat, READY never rises |
 | wake_never.dat | peaks at 89 % of the reference |
