@@ -1,22 +1,29 @@
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: main test pytest signoff sweep deps clean
-main: deps build/wake_seq.spice
+.PHONY: main test pytest signoff sweep layout deps clean
+main: deps build/wake_seq.spice layout
 	signoff sim signoff/emmer_lift.toml steady --corner tt --samples 0
 
-test: deps build/wake_seq.spice pytest signoff
+test: deps build/wake_seq.spice layout pytest signoff
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration in signoff/ is run whole. Its last line is the verdict.
-signoff: deps build/wake_seq.spice
+signoff: deps build/wake_seq.spice layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 sweep: deps
 	$(PYTHON) scripts/switch_sweep.py --out build/switch_sweep.md
+
+# The klayout module lives in the kit tools' own Python.
+layout: build/gds/dickson_core.gds
+build/gds/dickson_core.gds: layout/dickson_core.py
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/dickson_core.py $@
 
 deps: build/deps.stamp
 build/deps.stamp: requirements.txt

@@ -1,0 +1,18 @@
+#!/usr/bin/env python3
+import os
+import sys
+
+import klayout.lay as lay
+
+LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+
+gds, png = sys.argv[1:3]
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "true")
+view.load_layout(gds, True)
+view.load_layer_props(LAYER_PROPERTIES)
+view.max_hier()
+view.zoom_fit()
+view.save_image(png, 1000, 700)
