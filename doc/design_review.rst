@@ -1,84 +1,136 @@
 Design review
 =============
 
-The plan was reviewed twice before circuit work, by reading and hand calculation against the
-specification and the kit. Each case below held for the plan as it then stood, and the plan or
-the design was changed at its cause. No limit of the specification was eased. Results of the
-covering runs are in the review table (docs/review.md).
+The plan was reviewed before circuit work, by reading and hand calculation against the
+specification and the kit, and again before the core was drawn. Each case below held for the plan
+as it then stood, and the plan or the design was changed at its cause. No limit of the
+specification was eased.
+
+"steady", "core", "reuse", "wakeup" and "pdown" are the benches in benches/. Results marked CI
+come from ``signoff run`` in the clean-clone CI run named in the README, with the core extracted
+from its layout and the other blocks as schematics with estimated wire loads. Results marked
+crossings come from the runs in doc/crossings.md.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 44 8 30 12
+   :widths: 5 30 7 22 16 20
 
    * - id
      - failing case
      - severity
      - fix
      - covered by
+     - result
    * - DR1
      - Switches gated from the antiphase node of their own stage see only the stage step on and
        nothing off; at ss_cold against ff_hot no width is both on and off.
      - high
      - Each switch gated from the neighbouring stage, so on and off differ by about VPV.
-     - switch sweep; steady
+     - ``make sweep``; steady (iout, efficiency) at every corner
+     - CI: iout and efficiency met at every corner
    * - DR2
      - NMOS bodies at VSS raise stage 3's threshold by about 0.2 V and stop the pump.
      - high
-     - Isolated p-wells tied to D(k-1).
-     - steady at ss_cold
+     - Isolated p-wells tied to D(k-1), one deep n-well tub a stage.
+     - the layout's LVS (bodies are nets); steady at ss_cold
+     - CI: LVS match in signoff/dickson_core.toml; iout met at ss_cold
    * - DR3
      - Switches sized by R*C at Vgs = VPV are far too weak at the end of a transfer at ss_cold.
      - high
-     - Sizing at the end-of-transfer Vgs; switches in the model as I(Vgs, Vds) tables.
-     - switch sweep; model
+     - Sizing at the end-of-transfer Vgs on the whole circuit; switches in the model as
+       I(Vgs, Vds) tables.
+     - ``make sweep``; model_agreement
+     - devices chosen on the whole circuit (design notes); model_agreement pending, the model is
+       not built yet
    * - DR4
      - Top-plate parasitic of wide switches left out of the budget costs efficiency at ss_cold.
      - medium
      - Beta held to 5 % of C and counted in the input charge.
-     - steady; model
+     - extracted capacitance of build/extracted/dickson_core.spice; efficiency at ss_cold
+     - wiring to substrate 35..42 fF on a flying node (0.2 % of 20 pF) and 0.47 pF on each plate
+       group (0.8 % of 62 pF), device gates aside; CI: efficiency met at ss_cold
    * - DR5
      - The reuse switch closes while a driver still conducts, and the crowbar erases the gain.
      - high
      - P3 only after both output stages are off, by gaps of at least 3x the taper delay.
      - steady (gap_min_ns); reuse
+     - CI: gap_min_ns above 0 at every corner; reuse_gain met
    * - DR6
      - All transfer paths start together through the 1 kohm source; VPV dips and stage 1 leaks
        backwards.
      - medium
-     - Edge and high-side budgets against the source; peak draw limited by the edge rate.
-     - steady (vpv_min_v)
+     - Edge and high-side budgets against the source; peak draw limited by the GH ramp.
+     - steady (vpv_min_v), also at VOUT 1.6 V
+     - CI: vpv_min_v printed at every corner; crossings: 0.418 V at ff_hot, VOUT 1.6 V,
+       VPV 0.45 V (peak draw about 32 uA)
    * - DR7
      - Header and isolation gate drivers on VCK leave the header diode-connected in sleep.
      - high
      - Both gate drivers on VDDA; isolation n-well on VOUT.
-     - pdown (ivout_na, vck_v)
+     - pdown (ivout_na, vck_v); the fault gate_drivers_on_vck
+     - CI: pdown met at every corner; the fault caught by pdown
    * - DR8
      - The sequencer is clocked and leaks in sleep.
      - medium
      - Nothing clocked in sleep; few flops; its current reported apart from the pdown row.
      - pdown (iseq_na); sequencer flow
+     - CI: iseq_na printed; the flow is not built yet (pending)
    * - DR9
      - Sequencer leakage taken from a -40 C library is about 1000x low.
      - low
      - Leakage from ff_100C_1v65, as a bound for 70 C.
-     - sequencer flow
+     - seq_flow
+     - pending: the flow is not built yet
    * - DR10
      - The CI budget was not added up and ran well past 30 minutes.
      - medium
      - Wake-up runs at most 80 cycles; steady runs start from pumping levels.
      - CI wall time
+     - recorded in the README
    * - DR11
      - From all-zero nodes the neighbouring-stage gates are low, and the chain may not start.
      - high
      - A small start-up path in parallel, sized by the wake-up bench.
-     - wakeup from discharged nodes
+     - wakeup from discharged nodes, also at ss_cold and VOUT 1.0 V
+     - CI: wakeup met at every corner; crossings: 23 and 33 cycles at ss_cold, VOUT 1.0 V,
+       VPV 0.40 and 0.35 V
+   * - DR12
+     - PON gates the clock AND after the output latch, so the flow's clock-gating hold check
+       fails by about 2.5 us at both Liberty corners.
+     - high
+     - PON leaves the clock AND; the output latch takes an asynchronous reset from RESET_N.
+     - seq_flow hold slack; OpenSTA on the synthesised netlist
+     - pending: answered with the sequencer's flow, not built yet
+   * - DR13
+     - The neighbour-gated window scales with g = (VOUT-VPV)/3: 0.25 uA at ss_cold and VOUT 1.0 V,
+       -1.57 uA at ff_hot and VOUT 1.6 V, VPV 0.45 V.
+     - high
+     - Sizing per stage and the driver, three recorded attempts on each end, never traded against
+       the binding rows at 1.15 V.
+     - rows iout_low_vout and iout_high_vout of signoff/emmer_lift.toml; crossings
+     - iout_low_vout met at every corner (CI); iout_high_vout met at tt and ss_cold, unmet at
+       ff_hot and pending with its best figure (design notes)
+   * - DR14
+     - Circuit faults planted in the core never reach the simulated netlist once it is drawn.
+     - medium
+     - Circuit faults go into blocks that stay schematic.
+     - the fault gate_drivers_on_vck (iso_switch); the layout fault missing_via3
+     - CI: both caught (pdown and LVS); the fault that moves a model figure comes with the model
+   * - DR15
+     - The 1 nF rise "from empty" describes a start the macro cannot make.
+     - medium
+     - Clock-level parameters of the model as tables over VOUT; the lowest VOUT at which the
+       transistors pump is stated.
+     - steady at VOUT 0.5, 0.7 and 0.9 V against the model
+     - pending: answered with the model, not built yet
    * - SR1
      - A wake-up that settles into a weak state passes, because its 90 % reference came from its
        own final current.
      - high
      - The reference is a steady run from pumping levels at the same corner and VOUT; the bench
        fails if the current never reaches and holds 90 % of it.
-     - wakeup
+     - wakeup; tests/test_measure.py
+     - CI: wakeup met; the test of a record that never settles passes
    * - SR2
      - With no reset, the sequencer's flops power up at random while the storage charges; PON
        may come up high and nothing clears it.
@@ -86,3 +138,5 @@ covering runs are in the review table (docs/review.md).
      - An active-low RESET_N at VDDD level on the macro and the sequencer clears all state
        asynchronously, without CLK.
      - every whole-circuit bench; the sequencer's reset test
+     - CI: every bench pulses RESET_N; the Icarus reset test is pending with the sequencer's
+       bench

@@ -1,8 +1,9 @@
 # Design notes
 
 Each entry is a design failure met while building the macro: what failed, its cause and its fix.
-Figures name the run that made them. Unless an entry says otherwise they come from schematics,
-with the estimated wire loads that each block file marks.
+Figures name the run that made them. The first four entries come from schematics with the
+estimated wire loads that each block file marked at the time. From "The bottom of the VOUT range"
+on, an entry says whether its figures come from the schematic or the extracted core.
 
 ## Core switches: no device meets the end-of-transfer sizing rule
 
@@ -87,3 +88,103 @@ stage of the generator, about 36 fF by estimate, charged at 400 kHz from 1.15 V.
 2 ns against a pulse of over 20 ns. `signoff sim signoff/emmer_lift.toml reuse --corner tt` then
 gave a gain of 1.32 %, as did the CI run recorded in the README. The layout must keep that
 placement.
+
+## The bottom of the VOUT range at ss_cold
+
+**What failed.** With the storage at 1.0 V (VPV 0.40 V, ss_cold) the whole circuit delivered
+0.254 uA, half the specification's 0.5 uA, in the review run of the first circuit (steady bench,
+schematic).
+
+**Cause.** Two losses, found with the core bench (`benches/core.sp`, bottom plates driven through
+1.5 kohm) and a scratch bench of the core with both drivers, which is not kept.
+
+- The driver's high side. At VCK 1.0 V its gate drive is VCK less VPV, with 0.4 V of body bias.
+  The lvt device at W 7, L 0.15 um left the plate at 0.375 V after 2.4 us and took about 400 ns to
+  lift it. The core with the drivers gave 0.392 uA against 0.647 uA for the core alone.
+- The PMOS of stages 2 and 3, whose on-drive is the step 2g = 0.4 V at this point. Stage 3 carried
+  the whole deficit, with D2 sitting at VCORE.
+
+**Fix.** Three recorded attempts, each run on the core with the drivers at ss_cold and ff_hot
+(schematic), then on the whole circuit:
+
+1. High side W 14, L 0.35 um. nfet_01v8_lvt has a lower threshold at L 0.35 than at 0.15 um, as
+   at L 0.5 in the core (halo). 0.392 to 0.569 uA on the core with drivers. W 20, L 0.5 um gave
+   0.578 uA for twice the gate area, so it was not taken.
+2. Stage 1 PMOS at L 3 um and stage 2 PMOS at W 8 um: 0.569 to 0.626 uA. Stage 1's PMOS is gated
+   from a bottom plate and so has the wider window (on at VPV + g, off at g). The longer device
+   leaks less backwards at ss_cold too, and it helps the top of the range (next entry).
+3. Stage 3 PMOS at W 8 um: +0.014 uA at ss_cold and 1.0 V on the core with drivers, for 0.007 uA
+   less at ff_hot and 1.15 V.
+
+The whole circuit on the extracted core then gives 0.531 uA at ss_cold, 1.064 at tt and
+1.137 at ff_hot, at VOUT 1.0 V (doc/crossings.md). The case is the row `iout_low_vout` of
+signoff/emmer_lift.toml.
+
+## The top of the VOUT range at ff_hot: backward conduction
+
+**What failed.** With EN high, VOUT 1.6 V and VPV 0.45 V (4 x VPV = 1.8 V), the first circuit
+drained the storage at -1.57 uA at ff_hot (schematic). A pump must not drain a storage that its
+VPV can still reach.
+
+**Cause.** Zero-volt probes in series with each switch of the core bench (scratch) showed every
+switch carrying a net 0.67 uA backwards. The NMOS moved 0.14 uA forwards and 0.81 uA backwards,
+the PMOS 0.26 forwards and 0.93 backwards. At this point the step is g = 0.383 V, so the NMOS sees
+g = 0.383 V and the stage 2 and 3 PMOS 2g - VPV = 0.317 V in their off halves. Both are near the
+lvt thresholds at ff and 70 C.
+
+The window cannot hold both ends. For the stage 2 and 3 PMOS, the on-drive at ss_cold and VOUT
+1.0 V is 2g = 0.40 V and the off-drive at ff_hot and VOUT 1.6 V is 0.317 V, 83 mV apart. The
+threshold of pfet_01v8_lvt moves by about 0.18 V between ss and ff, and by about 0.07 V more
+over 70 K. The off device at ff_hot is therefore further above its threshold than the on device
+at ss_cold, at any W and L. pfet_01v8 at L 0.5 um conducted almost nothing at ss_cold
+(0.054 uA, core with drivers, VOUT 1.0 V). The NMOS is better placed (g + VPV = 0.6 V on,
+0.383 V off, little corner spread) but still near threshold when off. The topology is the
+specification's, so only sizing was tried.
+
+**Attempts** (whole circuit at ff_hot, VOUT 1.6 V, VPV 0.45 V; the binding row at ss_cold and
+VOUT 1.15 V beside each; schematic):
+
+1. Stage 1 PMOS at L 3 um and stage 1 NMOS on nfet_01v8 at W 6 um (with the driver above):
+   -1.57 to -1.12 uA, ss_cold 1.15 V 0.612 uA. The stage 1 NMOS on nfet_01v8 was later reverted
+   (next entries): the design as built gives -1.45 uA (extracted).
+2. As 1, with the stage 2 and 3 NMOS on nfet_01v8 at W 6 um and their PMOS at L 2 um: -0.62 uA,
+   but 0.495 uA at ss_cold and 1.15 V (the binding row missed) and 0.245 uA at 1.0 V.
+3. As 2, with the PMOS at L 3 um: -0.45 uA, with 0.427 uA at ss_cold and 1.15 V and 0.156 uA at
+   1.0 V.
+
+Even the attempts that gave up the binding row stayed negative, because the clock path alone
+takes 0.31 uA at VCK 1.6 V and the core's forward current there is at most about 0.5 uA
+(3/(2fC) = 375 kohm against 0.2 V of headroom). The row `iout_high_vout` stays unmet with its best
+figure, -1.45 uA at ff_hot, and is listed in signoff/pending. It is met at tt (0.120 uA) and
+ss_cold (0.222 uA).
+
+## The driver's GH node below VSS
+
+**What failed.** Each driver's GH node dipped to -0.20 V at tt and -0.39 V at ff_hot, VOUT 1.6 V,
+as UP rose, forward-biasing the n+ drain of the GH pull-down to the substrate beside the core.
+
+**Cause.** The long pull-up (pfet_01v8_lvt, L 9.5 um) forms its channel partly from GH as its
+gate falls, and the pull-down had already let go. A first fix put a short switch on the VCK side
+of the long device with the long gate on VSS. The dip stayed at -0.20 V at tt, because the long
+channel still filled from GH as the switch closed. Zero-volt probes on GH (a fine-step scratch
+run) showed the pull-up taking about 9 uA out of GH for half a ns, made up by the gate of the
+high side.
+
+**Fix.** The pull-down XMHN2 is gated from a slow copy of UPB (XMHN3 at L 4 um, about 15 fF), so
+it holds GH for a few ns while the channel forms and lets go after. It still closes at once at
+turn-off. The dip became -0.035 V at tt and -0.080 V at ff_hot, VOUT 1.6 V (fine-step scratch
+runs), for 7 nA more clock-path current at tt.
+
+## Wake-up at ss_cold with the storage at 1.0 V
+
+**What failed.** With the stage 1 NMOS on nfet_01v8 (attempt 1 of the top of the range) the
+wake-up crossing at ss_cold and VOUT 1.0 V took 36 cycles at VPV 0.40 V and 64 cycles at
+VPV 0.35 V, against 40 (extracted core).
+
+**Cause.** From discharged nodes the stage 1 NMOS sees little gate drive, and the standard device
+conducts far less than the lvt one there. Wider start-up pairs (W 1.5 and 3 um) changed nothing
+(62 and 61 cycles), while the stage 1 NMOS back on nfet_01v8_lvt gave 31 cycles (schematic).
+
+**Fix.** The stage 1 NMOS is back on nfet_01v8_lvt, W 3 um. The wake-up crossing then takes 23 and
+33 cycles, and the net current at ss_cold and VOUT 1.0 V went from 0.541 to 0.531 uA. The price is
+paid at the top of the range at ff_hot, -1.24 to -1.45 uA (extracted core).

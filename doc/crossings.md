@@ -1,0 +1,81 @@
+# Crossings over the whole VPV and VOUT range
+
+The binding rows hold at VPV 0.40 V and one VOUT each, but the macro lives over VPV 0.35..0.45 V
+and VOUT 1.0..1.6 V. We ran each block's shortest bench once at the crossings of those ranges,
+outside CI, on the final design (core extracted from `layout/dickson_core.py`, the other blocks
+as schematics with their estimated wire loads). The runs were made with `signoff sim` on
+2026-12-23 and are named under each table. Figures are from the extracted core unless a table
+says otherwise.
+
+## Net current and efficiency, whole circuit
+
+`signoff sim signoff/emmer_lift.toml steady --corner tt,ss_cold,ff_hot --at vdd=0.35,0.40,0.45
+--at vout=1.0,1.15,1.3,1.6 --samples 0`. Net current into VOUT in uA, efficiency in % with the
+clock path counted. Where the photodiode current is negative (the core pumps back into VPV) the
+steady bench prints no efficiency, and its net current was read from the same record with
+`emmer_lift.measure` functions over the same window.
+
+| corner | VPV (V) | 1.0 V | 1.15 V | 1.3 V | 1.6 V |
+|---|---|---|---|---|---|
+| tt | 0.35 | 0.677 (59.6) | 0.463 (60.2) | 0.040 (14.2) | -1.282 |
+| tt | 0.40 | 1.064 (55.5) | 0.974 (61.4) | 0.593 (60.0) | -0.525 |
+| tt | 0.45 | 1.366 (50.6) | 1.456 (57.4) | 1.136 (61.3) | 0.120 (20.9) |
+| ss_cold | 0.35 | 0.253 (47.6) | 0.232 (49.5) | 0.031 (13.3) | -0.817 |
+| ss_cold | 0.40 | 0.531 (50.4) | 0.605 (57.4) | 0.475 (58.7) | -0.281 |
+| ss_cold | 0.45 | 0.672 (46.6) | 0.975 (55.2) | 0.903 (60.1) | 0.222 (41.2) |
+| ff_hot | 0.35 | 0.685 (53.4) | 0.184 (26.7) | -0.559 | -3.905 |
+| ff_hot | 0.40 | 1.137 (52.7) | 0.728 (49.5) | 0.085 (10.7) | -2.511 |
+| ff_hot | 0.45 | 1.538 (49.2) | 1.245 (51.8) | 0.674 (42.2) | -1.453 |
+
+- At VOUT 1.0 V and VPV 0.40 V the net current meets the specification's 0.5 uA at every corner
+  (0.531 uA at ss_cold). This is the row `iout_low_vout` of signoff/emmer_lift.toml.
+- With VPV at 0.35 or 0.40 V the pump's open-circuit voltage, 4 x VPV, is 1.4 or 1.6 V, so at
+  VOUT 1.6 V the net current is negative by physics: -0.28 to -3.9 uA above. An application must
+  drop EN when the storage is above 4 x VPV less the stage losses.
+- At VOUT 1.6 V and VPV 0.45 V (4 x VPV = 1.8 V) the net current is positive at tt and ss_cold but
+  -1.45 uA at ff_hot. The switches conduct backwards there. This is the row `iout_high_vout`,
+  unmet and listed in signoff/pending; the attempts and the analysis are in the design notes.
+- VPV 0.35 V gives under 0.5 uA at ss_cold over the whole range. No row asks for it.
+
+The clock-path current rises with VCK = VOUT, from 0.11 uA at 1.0 V to 0.31 uA at 1.6 V (ff_hot).
+
+## The core alone
+
+`signoff sim signoff/dickson_core.toml core` with the same corners and points: net current into
+VCORE in uA, bottom plates driven through 1.5 kohm from ideal pulses, so that the drivers and the
+clock path are left out.
+
+| corner | VPV (V) | 1.0 V | 1.15 V | 1.3 V | 1.6 V |
+|---|---|---|---|---|---|
+| tt | 0.40 | 1.236 | 1.111 | 0.730 | -0.469 |
+| ss_cold | 0.40 | 0.741 | 0.746 | 0.629 | -0.131 |
+| ss_cold | 0.35 | 0.395 | 0.371 | 0.185 | -0.676 |
+| ff_hot | 0.40 | 1.286 | 0.869 | 0.216 | -2.500 |
+| ff_hot | 0.45 | 1.712 | 1.396 | 0.820 | -1.386 |
+
+## MIM corner against the transistor corner
+
+A scratch copy of the configuration added ss and ff with res and cap high (the kit ties the two),
+at 0 C and 70 C. `signoff sim build/scratch/caphigh.toml steady --corner ss_caphigh,ff_caphigh`:
+
+| corner | VOUT 1.0 V | VOUT 1.15 V |
+|---|---|---|
+| ss, cap high, 0 C | 0.590 uA (51.3 %) | 0.716 uA (59.2 %) |
+| ff, cap high, 70 C | 1.421 uA (54.5 %) | 1.000 uA (54.3 %) |
+
+More capacitance lowers the output resistance, so the locked cap-low corners stay the worst.
+
+## Wake-up, sleep and the photodiode node
+
+| run | condition | figure |
+|---|---|---|
+| wakeup | ss_cold, VOUT 1.0 V, VPV 0.40 V | 23 cycles (steady 0.531 uA) |
+| wakeup | ss_cold, VOUT 1.0 V, VPV 0.35 V | 33 cycles (steady 0.253 uA) |
+| pdown | ff_hot, VOUT 1.6 V, VPV 0.35 / 0.45 V, from the levels EN falling leaves | 0.108 / 0.107 nA |
+| pdown | same, every internal node discharged (scratch deck with charged = 0) | 0.097 / 0.096 nA |
+| steady | lowest VPV while pumping, ff_hot, VOUT 1.6 V, VPV 0.45 V | 0.418 V |
+| steady | lowest GH of either driver, any point above | -0.080 V (ff_hot, VOUT 1.6 V) |
+
+The lowest VPV at VOUT 1.6 V (VCK 1.6 V) lies 32 mV below its source, so the driver's peak draw
+from VPV stays within the plan's 0.1 mA there. The sequencer's VDDD current asleep was 4.5 nA in
+both pdown runs. It is outside the pdown row.
