@@ -10,8 +10,9 @@ VMETER_VCORE rail vcore 0
 
 * BOTTOM PLATES AND REUSE GATE
 * Timed as phase_gen and bp_driver leave them at tt: a plate rises 56 ns after the clock edge
-* with the slow ramp of the high side, and falls 6 ns after the next one. 1.5 kohm stands for
-* the output stage, the lvt high side of bp_driver at ss_cold being about 1.8 kohm.
+* with the slow ramp of the high side, and falls 6 ns after the next one. One 1.5 kohm stands for
+* the driver's output stage at every corner. The plates are held low through the gap rather than
+* left floating, so the reuse switch shares next to no charge here.
 VPLATE_A plate_a 0 pulse(0 {vdd} {plate_delay} {plate_rise} {plate_fall}
 + {period/2+plate_end-plate_delay-plate_rise} {period})
 RPLATE_A plate_a bpa 1.5k

@@ -322,32 +322,22 @@ def negated(name):
     return change
 
 
-@pytest.mark.parametrize("change, message", [
-    (first_cycle_only, "shorter than one whole clock cycle"),
-    (clock_stopped, "no clock edge"),
-    (nan_in_iout, "iout is nan"),
-    (text_in_iout, "not a number"),
-    (rows_swapped, "time does not increase"),
-    (short_row, "values under 14 names"),
-    (iout_dropped, "missing column iout"),
-    (negated("ipv"), "input power not positive"),
+@pytest.mark.parametrize("mode, change, message", [
+    ("steady", first_cycle_only, "shorter than one whole clock cycle"),
+    ("steady", clock_stopped, "no clock edge"),
+    ("steady", nan_in_iout, "iout is nan"),
+    ("steady", text_in_iout, "not a number"),
+    ("steady", rows_swapped, "time does not increase"),
+    ("steady", short_row, "values under 14 names"),
+    ("steady", iout_dropped, "missing column iout"),
+    ("steady", negated("ipv"), "input power not positive"),
+    ("core", iout_dropped, "missing column iout"),
+    ("core", first_cycle_only, "shorter than one whole clock cycle"),
+    ("core", text_in_iout, "not a number"),
 ])
-def test_cli_steady_rejects(tmp_path, change, message):
-    rewrite(copy_cases(tmp_path, steady="steady") / "steady.dat", change)
-    result = run("steady", tmp_path)
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert message in result.stderr
-
-
-@pytest.mark.parametrize("change, message", [
-    (iout_dropped, "missing column iout"),
-    (first_cycle_only, "shorter than one whole clock cycle"),
-    (text_in_iout, "not a number"),
-])
-def test_cli_core_rejects(tmp_path, change, message):
-    rewrite(copy_cases(tmp_path, core="core") / "core.dat", change)
-    result = run("core", tmp_path)
+def test_cli_rejects_garbled_record(tmp_path, mode, change, message):
+    rewrite(copy_cases(tmp_path, **{mode: mode}) / f"{mode}.dat", change)
+    result = run(mode, tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
     assert message in result.stderr

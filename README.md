@@ -30,31 +30,41 @@ READY <---|          |       +-----------+   +------------------------->  | reus
 
 ## Results
 
-From `signoff run signoff/emmer_lift.toml` in a CI run (`.ci/run` on a clean clone) on 2026-12-22,
-every block as a schematic with its estimated wire loads (the core is not drawn yet). Mismatch is
-8 fixed-seed samples at tt.
+From `signoff run signoff/emmer_lift.toml` in the CI run of 2026-12-23 (`.ci/run` on a clean clone,
+wall time 602 s). Every row ran on the core extracted from its layout (C only) and the other
+blocks as schematics with their estimated wire loads, so signoff's own table says "on the
+schematic" for each. Mismatch is 8 fixed-seed samples at tt.
 
-| row | limit | tt | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|
-| net current into VOUT at 1.15 V | >= 0.5 uA | 0.971 | 0.595 | 0.702 | met on the schematic |
-| same, mismatch (worst of 8) | >= 0.5 uA | 0.967 | | | met on the schematic |
-| efficiency, clock path counted | >= 35 % (45 % stretch) | 62.3 | 58.4 | 48.6 | met on the schematic |
-| charge-reuse gain | >= 0.5 % | 1.32 | | | met on the schematic |
-| wake-up to 90 % at VOUT 1.10 V | <= 40 cycles (20 stretch) | 9 | 15 | 7 | met on the schematic |
-| power-down current from VOUT at 1.6 V | <= 10 nA | 0.018 | 0.058 | 0.110 | met on the schematic |
-| clock-path current from VOUT | <= 0.3 uA | 0.124 | | | met on the schematic |
-| model against extracted transistors | <= 10 % | | | | pending: no model yet |
-| sequencer bench, reset test, flow | | | | | pending: not built yet |
+| row | limit | unit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|---|
+| pump_tt, iout (VOUT 1.15 V) | >= 0.5 | uA | 0.974 | 0.605 | 0.728 | met, extracted core |
+| iout_mismatch (worst of 8) | >= 0.5 | uA | 0.971 | | | met, extracted core |
+| efficiency (efficiency_stretch >= 45 at tt) | >= 35 | % | 61.4 | 57.4 | 49.5 | met, extracted core |
+| reuse_gain | >= 0.5 | % | 1.50 | | | met, extracted core |
+| wakeup (wakeup_stretch <= 20), VOUT 1.10 V | <= 40 | cycles | 9 | 16 | 7 | met, extracted core |
+| pdown, VOUT 1.6 V | <= 10 | nA | 0.019 | 0.040 | 0.107 | met, extracted core |
+| iclk | <= 0.3 | uA | 0.141 | | | met, extracted core |
+| model_agreement | <= 10 | % | | | | pending: no model yet |
+| seq_bench, seq_unknown, seq_* of the flow | | | | | | pending: not built yet |
+| iout_low_vout (project's row, VOUT 1.0 V) | >= 0.5 | uA | 1.064 | 0.531 | 1.137 | met, extracted core |
+| iout_high_vout (project's row, VOUT 1.6 V, VPV 0.45 V) | >= 0 | uA | 0.120 | 0.222 | -1.453 | unmet at ff_hot, pending |
+
+`signoff run signoff/dickson_core.toml` in the same run passed DRC (KLayout and Magic), LVS and
+core_iout on the extracted core alone (0.741 uA at ss_cold, the least of the three corners). The
+core is 351 x 244.5 um (0.086 mm2). Both planted faults were caught: the gate drivers of
+iso_switch on VCK (pdown) and a missing via3 on one top-plate unit (LVS).
 
 The same run also printed these figures, which no row limits:
 
-| figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| minimum VPV while pumping (V) | 0.368 | 0.380 | 0.359 |
-| smallest gap between an output stage and clk3 (ns) | 10.1 | 13.0 | 7.9 |
-| sequencer current from VDDD asleep, 1.6 V (nA) | 1.80 | 1.43 | 4.53 |
-| VCK asleep (V) | 0.000 | 0.000 | 0.000 |
-| EN to READY (cycles) | 23.5 | 23.5 | 23.5 |
+| figure | unit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| minimum VPV while pumping | V | 0.370 | 0.381 | 0.363 |
+| smallest gap between an output stage and clk3 | ns | 9.2 | 11.3 | 7.3 |
+| sequencer current from VDDD asleep, 1.6 V | nA | 1.80 | 1.39 | 4.53 |
+| EN to READY | cycles | 23.5 | 23.5 | 23.5 |
+
+Over the whole VPV and VOUT range the net current is in doc/crossings.md. Below 4 x VPV the
+storage cannot be reached, and with EN high the net current there is negative.
 
 ## Getting started
 
@@ -69,11 +79,12 @@ The project needs `signoff` on PATH: it is the project's sign-off and the judge 
 above. Only a last line `SIGNOFF PASS` is signed off. While items stand in `signoff/pending`, the
 run ends `SIGNOFF OPEN`, and `make test` prints that list.
 
-`make sweep` runs the core switch sweep at ss_cold and ff_hot (docs/design-notes.md), and
-`make seq` synthesises the sequencer onto sky130_fd_sc_hd, writing `build/wake_seq.spice`.
+`make layout` writes the core's GDS to build/gds/dickson_core.gds, `make sweep` runs the core
+switch sweep at ss_cold and ff_hot (doc/design-notes.md), and `make seq` synthesises the
+sequencer onto sky130_fd_sc_hd, writing `build/wake_seq.spice`.
 
 CI (`.ci/run`) installs what it uses and runs `make test`. Its wall time on this machine's
-8 cores was 479 s in the run above, of which `signoff run` took 470 s.
+8 cores was 602 s in the run above.
 
 ## Pins
 
@@ -97,12 +108,13 @@ Conditions: 0 to 70 C, a 200 kHz clock with 5 ns edges, no trim.
 | folder | contents |
 |---|---|
 | blocks/ | one SPICE subcircuit a block; emmer_lift.spice is the top, wiring only |
+| layout/ | the core's layout script (klayout.db) and the script that draws its PNG |
 | rtl/ | the sequencer in SystemVerilog |
 | benches/ | ngspice decks for signoff, and their shared fixture |
 | emmer_lift/ | measurement code that turns bench records into figures |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configurations (the whole macro, and the drawn core), the locked limits and the pending list |
 | scripts/, mk/ | the switch sweep, the sequencer's synthesis and netlist writer |
-| tests/ | pytest on synthetic records in tests/cases/ |
-| docs/, doc/ | design notes, the review table and the design review |
+| tests/ | pytest on synthetic records in tests/cases/, planted faults in tests/faults/ |
+| doc/ | design notes, crossings over the whole range, the design review and the layout PNG |
 
 Python 3.11 with numpy, scipy, matplotlib and pytest from PyPI (requirements.txt).
