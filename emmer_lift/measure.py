@@ -295,9 +295,9 @@ def core(directory, settle=15, min_cycles=5):
     path = directory / "core.dat"
     table = load_table(path, CORE_COLUMNS)
     with _about(path):
-        time = table["time"]
-        start, stop = cycle_window(clock_edges(time, table["clk"]), settle, min_cycles)
-        return {name + "_ua": mean_between(time, table[name], start, stop) * 1e6 for name in ("iout", "ipv")}
+        edges = clock_edges(table["time"], table["clk"])
+        return {name + "_ua": window_mean(table["time"], table[name], edges, settle, min_cycles) * 1e6
+                for name in ("iout", "ipv")}
 
 
 def reuse(directory, settle=15, min_cycles=5):
