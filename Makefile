@@ -2,11 +2,11 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: main test pytest signoff sweep layout deps clean
+.PHONY: main test pytest signoff sweep layout datasheet deps clean
 main: deps build/wake_seq.spice layout
 	signoff sim signoff/emmer_lift.toml steady --corner tt --samples 0
 
-test: deps build/wake_seq.spice layout pytest signoff
+test: deps build/wake_seq.spice layout pytest seq-sta signoff
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
@@ -25,6 +25,11 @@ build/gds/dickson_core.gds: layout/dickson_core.py
 	mkdir -p build/gds
 	$(PYTHON_EXE) layout/dickson_core.py $@
 
+# Long records behind doc/datasheet.md, never run by CI: the transistor sweeps, the model's
+# records at every corner and the layout picture.
+datasheet: datasheet-transistors datasheet-model
+	$(PYTHON_EXE) layout/render_png.py build/gds/dickson_core.gds doc/dickson_core_layout.png
+
 deps: build/deps.stamp
 build/deps.stamp: requirements.txt
 	mkdir -p build
@@ -35,3 +40,6 @@ clean:
 	rm -rf build spec
 
 include mk/wake_seq.mk
+include mk/seq_flow.mk
+include mk/datasheet.mk
+include mk/model_records.mk

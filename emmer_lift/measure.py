@@ -12,8 +12,10 @@ REUSE_COLUMNS = ("clk", "ipv", "iout")
 WAKE_COLUMNS = ("clk", "en", "iout", "ready")
 PDOWN_COLUMNS = ("clk", "ivout", "iseq", "vck")
 CORE_COLUMNS = ("clk", "ipv", "iout")
+RUNT_COLUMNS = ("clk", "ckg")
 GATES = ("gh_a", "gl_a", "gh_b", "gl_b")
 FINAL_CYCLES = 5                # wake-up: cycles averaged for ifinal
+RUNT_FRACTION = 0.4             # a CKG pulse shorter than this part of the clock period is a runt
 
 
 class MeasureError(Exception):
@@ -108,6 +110,13 @@ def high_spans(time, signal, level):
     if signal[-1] >= level:
         stops = np.concatenate((stops, [time[-1]]))
     return starts, stops
+
+
+def pulse_widths(time, signal, level):
+    """Widths of the high and of the low pulses between the first and the last crossing of level."""
+    starts, stops = high_spans(time, signal, level)
+    whole = (starts > time[0]) & (stops < time[-1])
+    return stops[whole] - starts[whole], starts[1:] - stops[:-1]
 
 
 # INTEGRALS
@@ -349,6 +358,21 @@ def pdown(directory, cycles=10):
     }
 
 
+def runt(directory):
+    path = directory / "runt.dat"
+    table = load_table(path, RUNT_COLUMNS)
+    with _about(path):
+        time, clock = table["time"], table["clk"]
+        edges = clock_edges(time, clock)
+        _check_edges(edges)
+        shortest = RUNT_FRACTION * np.mean(np.diff(edges))
+        high, low = pulse_widths(time, table["ckg"], clock.max() / 2)
+        if len(high) == 0:
+            raise MeasureError("CKG makes no whole pulse")
+    return {"runt_pulses": int(np.sum(high < shortest) + np.sum(low < shortest)),
+            "ckg_pulses": len(high)}
+
+
 # COMMAND LINE
 
 def _count(text, least=0):
@@ -372,7 +396,7 @@ def _fraction(text):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m emmer_lift.measure",
                                      description="Figures of the emmer-lift benches from their wrdata files.")
-    parser.add_argument("mode", choices=("steady", "core", "reuse", "wakeup", "pdown"))
+    parser.add_argument("mode", choices=("steady", "core", "reuse", "wakeup", "pdown", "runt"))
     parser.add_argument("--dir", type=Path, help="folder of the data files (default $SIGNOFF_DIR)")
     parser.add_argument("--settle", type=_count, default=15, help="cycles skipped before the window (15)")
     parser.add_argument("--min-cycles", type=_positive, default=5, help="fewest whole cycles in the window (5)")
@@ -396,6 +420,8 @@ def main(argv=None):
             figures = reuse(directory, args.settle, args.min_cycles)
         elif args.mode == "wakeup":
             figures = wakeup(directory, args.settle, args.min_cycles, args.hold)
+        elif args.mode == "runt":
+            figures = runt(directory)
         else:
             figures = pdown(directory, args.cycles)
     except MeasureError as error:

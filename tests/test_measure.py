@@ -295,9 +295,17 @@ def nan_in_iout(rows):
     return rows
 
 
-def text_in_iout(rows):
-    rows[100][rows[0].index("iout")] = "abc"
-    return rows
+def assert_refused(result, message):
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert message in result.stderr
+
+
+def text_in(name, row=100):
+    def change(rows):
+        rows[row][rows[0].index(name)] = "abc"
+        return rows
+    return change
 
 
 def rows_swapped(rows):
@@ -305,14 +313,18 @@ def rows_swapped(rows):
     return rows
 
 
-def short_row(rows):
-    rows[100] = rows[100][:-1]
-    return rows
+def cut_short(row=100):
+    def change(rows):
+        rows[row] = rows[row][:-1]
+        return rows
+    return change
 
 
-def iout_dropped(rows):
-    column = rows[0].index("iout")
-    return [row[:column] + row[column + 1:] for row in rows]
+def dropped(name):
+    def change(rows):
+        column = rows[0].index(name)
+        return [line[:column] + line[column + 1:] for line in rows]
+    return change
 
 
 def negated(name):
@@ -326,57 +338,111 @@ def negated(name):
     ("steady", first_cycle_only, "shorter than one whole clock cycle"),
     ("steady", clock_stopped, "no clock edge"),
     ("steady", nan_in_iout, "iout is nan"),
-    ("steady", text_in_iout, "not a number"),
+    ("steady", text_in("iout"), "not a number"),
     ("steady", rows_swapped, "time does not increase"),
-    ("steady", short_row, "values under 14 names"),
-    ("steady", iout_dropped, "missing column iout"),
+    ("steady", cut_short(), "values under 14 names"),
+    ("steady", dropped("iout"), "missing column iout"),
     ("steady", negated("ipv"), "input power not positive"),
-    ("core", iout_dropped, "missing column iout"),
+    ("core", dropped("iout"), "missing column iout"),
     ("core", first_cycle_only, "shorter than one whole clock cycle"),
-    ("core", text_in_iout, "not a number"),
+    ("core", text_in("iout"), "not a number"),
 ])
 def test_cli_rejects_garbled_record(tmp_path, mode, change, message):
     rewrite(copy_cases(tmp_path, **{mode: mode}) / f"{mode}.dat", change)
     result = run(mode, tmp_path)
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert message in result.stderr
+    assert_refused(result, message)
 
 
 def test_cli_rejects_missing_file(tmp_path):
     result = run("pdown", tmp_path)
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert "pdown.dat: no such file" in result.stderr
+    assert_refused(result, "pdown.dat: no such file")
 
 
 def test_cli_rejects_ready_that_never_rises(tmp_path):
     result = run("wakeup", copy_cases(tmp_path, wake_ref="wake_ref", wake="wake_not_ready"))
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert "READY never rises" in result.stderr
+    assert_refused(result, "READY never rises")
 
 
 def test_cli_rejects_current_that_never_settles(tmp_path):
     result = run("wakeup", copy_cases(tmp_path, wake_ref="wake_ref", wake="wake_never"))
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert "never settles" in result.stderr
+    assert_refused(result, "never settles")
 
 
 def test_cli_rejects_output_charge_reversed(tmp_path):
     copy_cases(tmp_path, reuse_on="reuse_on", reuse_off="reuse_off")
     rewrite(tmp_path / "reuse_off.dat", negated("iout"))
     result = run("reuse", tmp_path)
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert "reuse_off.dat: output charge not positive" in result.stderr
+    assert_refused(result, "reuse_off.dat: output charge not positive")
 
 
 def test_cli_rejects_too_few_pdown_cycles(tmp_path):
     result = run("pdown", copy_cases(tmp_path, pdown="pdown"), "--cycles", "40")
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+# RUNT PULSES
+
+PERIOD = 5e-6
+RAMP = 1e-9
+
+
+def spans_signal(spans, stop, high=1.6):
+    times, values = [0.0], [0.0]
+    for rise, fall in spans:
+        times += [rise, rise + RAMP, fall, fall + RAMP]
+        values += [0.0, high, high, 0.0]
+    return np.array(times + [stop]), np.array(values + [0.0])
+
+
+def write_runt(directory, gated_spans, cycles=20):
+    """CLK high from the middle of each period; CKG high over gated_spans."""
+    stop = cycles * PERIOD
+    clock = spans_signal([((k + 0.5) * PERIOD, (k + 1) * PERIOD) for k in range(cycles - 1)], stop)
+    gated = spans_signal(gated_spans, stop)
+    time = np.union1d(clock[0], gated[0])
+    rows = ["time clk ckg"] + [f"{t:.9e} {c:.6e} {g:.6e}" for t, c, g in
+                               zip(time, np.interp(time, *clock), np.interp(time, *gated))]
+    (directory / "runt.dat").write_text("\n".join(rows) + "\n")
+    return directory
+
+
+BURST = [((k + 0.5) * PERIOD, (k + 1) * PERIOD) for k in range(4, 10)]
+
+
+@pytest.mark.parametrize("gated_spans, runts, pulses", [
+    (BURST, 0, 6),
+    (BURST + [(12.2 * PERIOD, 12.22 * PERIOD)], 1, 7),                                 # short high pulse
+    (BURST + [(12.5 * PERIOD, 13.2 * PERIOD), (13.21 * PERIOD, 15 * PERIOD)], 1, 8),   # short low dip
+    (BURST[:2] + [(6.5 * PERIOD, 6.7 * PERIOD), (6.71 * PERIOD, 7 * PERIOD)] + BURST[3:], 3, 7),  # dip and both halves
+])
+def test_cli_runt_counts_short_pulses(tmp_path, gated_spans, runts, pulses):
+    result = run("runt", write_runt(tmp_path, gated_spans))
+    assert figures(result) == {"runt_pulses": runts, "ckg_pulses": pulses}
+
+
+def test_cli_runt_needs_a_whole_pulse(tmp_path):
+    result = run("runt", write_runt(tmp_path, []))
+    assert result.returncode != 0
+    assert "CKG makes no whole pulse" in result.stderr
+
+
+@pytest.mark.parametrize("change, message", [
+    (text_in("ckg", row=20), "not a number: 'abc'"),
+    (cut_short(row=20), "2 values under 3 names"),
+    (dropped("ckg"), "missing column ckg"),
+    (clock_stopped, "no clock edge"),
+    (first_cycle_only, "shorter than one whole clock cycle"),
+])
+def test_cli_runt_rejects_garbled_record(tmp_path, change, message):
+    rewrite(write_runt(tmp_path, BURST) / "runt.dat", change)
+    result = run("runt", tmp_path)
+    assert_refused(result, message)
+
+
+def test_cli_runt_rejects_missing_file(tmp_path):
+    result = run("runt", tmp_path)
+    assert_refused(result, "runt.dat: no such file")
 
 
 # CASE FILES

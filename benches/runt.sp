@@ -1,0 +1,72 @@
+emmer-lift runt: CKG with EN rising and falling at eight phases of CLK, wake_seq driving the clock path
+.param period=5u edge=5n
+.param first={period/2+2*period}   ; rising edge of CLK that opens the first block
+.param block={11*period} awake={6*period}
+
+* EN PHASES
+* From the start of a rising edge of CLK. The first two lie on the rising edge and the fifth and
+* sixth on the falling one, so that EN's ramp overlaps the clock's.
+.param phase0=-2n phase1=2n phase2=0.8u phase3=1.65u
+.param phase4={period/2-2n} phase5={period/2+2n} phase6=3.3u phase7=4.15u
+
+* SUPPLIES AND INPUTS THROUGH 1 KOHM
+VDDD vddd 0 {vout}
+VSOURCE source 0 {vdd}
+RSOURCE source vpv 1k
+VCLK clk_source 0 pulse(0 {vout} {period/2} {edge} {edge} {period/2-edge} {period})
+RCLK clk_source clk 1k
+VRESET reset_source 0 pwl(0 0 1u 0 {1u+edge} {vout})
+RRESET reset_source reset_n 1k
+REN en_source en 1k
+
+* Block i: EN rises at phase i, stays high for six cycles, falls at phase i+3 and stays low for
+* five, long enough for CKG to start and to stop and for PON to drop before the next rise.
+VEN en_source 0 pwl(0 0
++ {first+phase0} 0 {first+phase0+edge} {vout} {first+awake+phase3} {vout} {first+awake+phase3+edge} 0
++ {first+block+phase1} 0 {first+block+phase1+edge} {vout}
++ {first+block+awake+phase4} {vout} {first+block+awake+phase4+edge} 0
++ {first+2*block+phase2} 0 {first+2*block+phase2+edge} {vout}
++ {first+2*block+awake+phase5} {vout} {first+2*block+awake+phase5+edge} 0
++ {first+3*block+phase3} 0 {first+3*block+phase3+edge} {vout}
++ {first+3*block+awake+phase6} {vout} {first+3*block+awake+phase6+edge} 0
++ {first+4*block+phase4} 0 {first+4*block+phase4+edge} {vout}
++ {first+4*block+awake+phase7} {vout} {first+4*block+awake+phase7+edge} 0
++ {first+5*block+phase5} 0 {first+5*block+phase5+edge} {vout}
++ {first+5*block+awake+phase0} {vout} {first+5*block+awake+phase0+edge} 0
++ {first+6*block+phase6} 0 {first+6*block+phase6+edge} {vout}
++ {first+6*block+awake+phase1} {vout} {first+6*block+awake+phase1+edge} 0
++ {first+7*block+phase7} 0 {first+7*block+phase7+edge} {vout}
++ {first+7*block+awake+phase2} {vout} {first+7*block+awake+phase2+edge} 0)
+
+XSEQ clk en reset_n pon ckg ready vddd 0 wake_seq
+
+* CLOCK PATH AS LOAD
+* CKG drives the generator, whose phases drive both plate drivers. Each plate carries the core's
+* three pump caps and its parasitic.
+XISO vcore vddd vddd vck pon 0 iso_switch
+RCORE vcore vddd 1g
+XPHASE ckg vddd p1 p2 p3 vck 0 phase_gen
+XDRVA p1 p2 bpa vpv vck 0 bp_driver
+XDRVB p2 p1 bpb vpv vck 0 bp_driver
+CPLATEA bpa 0 55p
+CPLATEB bpb 0 55p
+
+* Tight truncation tolerance and gear integration. At the default trtol of 7 the steps taken on
+* the clock's ramps let kit flops flip while their own clock was steady, so PON rose a cycle early.
+.options method=gear trtol=1
+.save v(clk) v(en) v(reset_n) v(ckg) v(pon) v(ready)
+.tran 1n {first+8*block} 0 50n uic
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+let clk = v(clk)
+let en = v(en)
+let reset_n = v(reset_n)
+let ckg = v(ckg)
+let pon = v(pon)
+let ready = v(ready)
+wrdata runt.dat clk en reset_n ckg pon ready
+.endc
+.end

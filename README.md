@@ -81,7 +81,12 @@ run ends `SIGNOFF OPEN`, and `make test` prints that list.
 
 `make layout` writes the core's GDS to build/gds/dickson_core.gds, `make sweep` runs the core
 switch sweep at ss_cold and ff_hot (doc/design-notes.md), and `make seq` synthesises the
-sequencer onto sky130_fd_sc_hd, writing `build/wake_seq.spice`.
+sequencer onto sky130_fd_sc_hd, writing `build/wake_seq.spice` and `build/wake_seq.v`.
+`make seq-sta` times the synthesised sequencer in OpenSTA at the slow and fast Liberty, and
+`make seq-flow` takes it through the kit's stock OpenROAD flow. `make datasheet` reruns the long
+records behind doc/datasheet.md (about an hour on three cores, never in CI): the transistor
+sweeps over VPV and VOUT, the wake-up runs and the model's records at every corner, and it
+redraws every PNG in doc/.
 
 CI (`.ci/run`) installs what it uses and runs `make test`. Its wall time on this machine's
 8 cores was 602 s in the run above.
@@ -109,12 +114,15 @@ Conditions: 0 to 70 C, a 200 kHz clock with 5 ns edges, no trim.
 |---|---|
 | blocks/ | one SPICE subcircuit a block; emmer_lift.spice is the top, wiring only |
 | layout/ | the core's layout script (klayout.db) and the script that draws its PNG |
-| rtl/ | the sequencer in SystemVerilog |
-| benches/ | ngspice decks for signoff, and their shared fixture |
-| emmer_lift/ | measurement code that turns bench records into figures |
+| rtl/ | the sequencer in SystemVerilog, with its clock gate as behaviour and as kit cells |
+| flow/ | the sequencer's configuration for the stock OpenROAD flow, its SDC and hooks |
+| benches/ | ngspice decks for signoff and their shared fixture; benches/seq/ holds the sequencer's SystemVerilog benches |
+| emmer_lift/ | measurement code that turns bench records into figures; the per-cycle model, its parameters from block runs, its command bench and its records |
 | signoff/ | the configurations (the whole macro, and the drawn core), the locked limits and the pending list |
-| scripts/, mk/ | the switch sweep, the sequencer's synthesis and netlist writer |
+| scripts/, mk/ | the switch sweep, the sequencer's synthesis, netlist writer, bench and flow scripts, and the datasheet's sweeps and plots |
 | tests/ | pytest on synthetic records in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design notes, crossings over the whole range, the design review and the layout PNG |
+| doc/ | the datasheet with its PNG curves, design notes, crossings over the whole range and the design review |
 
-Python 3.11 with numpy, scipy, matplotlib and pytest from PyPI (requirements.txt).
+Python 3.11 with numpy, scipy, matplotlib, pillow and pytest from PyPI (requirements.txt). The
+sequencer's benches need Verilator and Icarus Verilog, its flow OpenROAD-flow-scripts
+($FLOW_HOME) and OpenSTA.

@@ -188,3 +188,55 @@ conducts far less than the lvt one there. Wider start-up pairs (W 1.5 and 3 um) 
 **Fix.** The stage 1 NMOS is back on nfet_01v8_lvt, W 3 um. The wake-up crossing then takes 23 and
 33 cycles, and the net current at ss_cold and VOUT 1.0 V went from 0.541 to 0.531 uA. The price is
 paid at the top of the range at ff_hot, -1.24 to -1.45 uA (extracted core).
+
+## PON in the sequencer's clock AND
+
+**What failed.** Yosys mapped CKG to and3(PON, output gate, gated clock). PON changes just after
+the gated clock rises, while it is high, so the flow's clock-gating hold check on that AND fails
+by about 2.5 us at both Liberty corners (design review, DR12). No buffering repairs a check that
+is off by half a period.
+
+**Cause.** PON was in the AND to keep CKG low in reset, because the gate latches had no reset.
+
+**Fix.** PON left the AND, and every clock gate's latch is cleared by RESET_N. Yosys maps a
+behavioural latch with reset to a plain latch with the reset folded into its enable and data
+logic, which can glitch, so rtl/clock_gate_sky130.sv places the kit's sky130_fd_sc_hd__dlrtn_1
+and and2_1 by hand and synthesis reads it in place of rtl/clock_gate.sv. `make seq-sta` (OpenSTA
+on the synthesised netlist, 5 % derate) then gave a worst gating hold of 1.312 ns at ss_n40C_1v28
+and 0.109 ns at ff_n40C_1v65.
+
+OpenSTA creates a gating check only where the gated clock reaches a register, and CKG reaches
+only an output port, so the output gate's AND went unchecked at first. The timing script and the
+flow add a kit flop on CKG as a stand-in for the generator's input; the flow's post-CTS hook
+repairs hold against it and removes it again. Before that hook the output gate's gating hold
+after the stock clock tree was -11 ns.
+
+## The kit's photodiode model in ngspice
+
+**What failed.** A DC sweep of sky130_fd_pr__photodiode gave currents in steps of powers of two
+(3.9 mA, 7.8 mA, 62.5 mA) or exactly zero, whatever the area, at ss_cold. The p+/n-well diode
+sky130_fd_pr__diode_pd2nw_05v5 behaved the same at every area above 1 um2.
+
+**Cause.** Not found. Both cards scale their area by 1e12 and their series resistance by 1e-12,
+and the results look like a lost precision in ngspice, not a junction.
+
+**Fix.** The model's photodiode takes the photodiode card's own junction figures per um2 and um
+of edge (saturation current, ideality, bottom and sidewall capacitance with their grading),
+applies SPICE's temperature laws at the corner, and reads the corner's capacitance factor
+(sw_func_psd_nw_cj) back from ngspice (emmer_lift/parameters.py). For the stated junction of
+500 x 500 um this gives a saturation current of 0.16 pA and 34 pF at 0.4 V at ss_cold.
+
+## Sequencer flops misread in the runt bench
+
+**What failed.** The first cut of benches/runt.sp (wake_seq alone, 1 ns step limit, the
+project's reltol 1e-4 with trapezoidal integration and trtol 7) showed the second synchroniser
+flop changing state while its own clock was steady, so that PON and CKG came a cycle early at tt
+and at ff_hot, 1.6 V. A scratch run with gear integration alone still moved PON and READY 2 ns
+before a clock edge at ss_cold, 1.6 V.
+
+**Cause.** The same as the earlier tolerance entry: the time step straddles edges inside a flop.
+
+**Fix.** The runt bench runs with gear integration and trtol 1, which scratch runs showed right
+also at reltol 1e-5 or a 0.2 ns step. The wakeup bench was rerun at those settings to see if it
+shared the fault (`signoff sim ... wakeup --corner tt,ss_cold` on a scratch copy): 9 and 16 cycles
+and READY 23.5 cycles after EN, the same as at the project's settings, so it keeps them.
