@@ -40,8 +40,8 @@ crossings come from the runs in doc/crossings.md.
      - Sizing at the end-of-transfer Vgs on the whole circuit; switches in the model as
        I(Vgs, Vds) tables.
      - ``make sweep``; model_agreement
-     - devices chosen on the whole circuit (design notes); model_agreement pending, the model is
-       not built yet
+     - devices chosen on the whole circuit (design notes); CI: model_agreement 1.4, 2.9 and 2.1 %
+       at tt, ss_cold and ff_hot
    * - DR4
      - Top-plate parasitic of wide switches left out of the budget costs efficiency at ss_cold.
      - medium
@@ -74,13 +74,15 @@ crossings come from the runs in doc/crossings.md.
      - medium
      - Nothing clocked in sleep; few flops; its current reported apart from the pdown row.
      - pdown (iseq_na); sequencer flow
-     - CI: iseq_na printed; the flow is not built yet (pending)
+     - CI: iseq_na 1.77, 1.38 and 4.54 nA at VDDD 1.6 V; Liberty leakage 448 nW at ff_100C_1v65
+       (seq_leakage)
    * - DR9
      - Sequencer leakage taken from a -40 C library is about 1000x low.
      - low
      - Leakage from ff_100C_1v65, as a bound for 70 C.
      - seq_flow
-     - pending: the flow is not built yet
+     - CI: leakage_nw 448 nW from sky130_fd_sc_hd__ff_100C_1v65 (the 9 flops about 184 nW), printed
+       as a bound for 70 C beside the pdown bench's VDDD current
    * - DR10
      - The CI budget was not added up and ran well past 30 minutes.
      - medium
@@ -99,8 +101,9 @@ crossings come from the runs in doc/crossings.md.
        fails by about 2.5 us at both Liberty corners.
      - high
      - PON leaves the clock AND; the output latch takes an asynchronous reset from RESET_N.
-     - seq_flow hold slack; OpenSTA on the synthesised netlist
-     - pending: answered with the sequencer's flow, not built yet
+     - seq_flow hold slack; ``make seq-sta`` (OpenSTA on the synthesised netlist)
+     - CI: hold slack 2.06 ns (ss_n40C_1v28) and 0.207 ns (ff_n40C_1v65), setup 39.6 and 47.9 ns,
+       no route violation; ``make seq-sta``: worst gating hold 1.312 and 0.109 ns
    * - DR13
      - The neighbour-gated window scales with g = (VOUT-VPV)/3: 0.25 uA at ss_cold and VOUT 1.0 V,
        -1.57 uA at ff_hot and VOUT 1.6 V, VPV 0.45 V.
@@ -115,14 +118,19 @@ crossings come from the runs in doc/crossings.md.
      - medium
      - Circuit faults go into blocks that stay schematic.
      - the fault gate_drivers_on_vck (iso_switch); the layout fault missing_via3
-     - CI: both caught (pdown and LVS); the fault that moves a model figure comes with the model
+     - CI: all three caught: gate_drivers_on_vck by pdown (12,388 nA at ff_hot), missing_via3 by
+       LVS, driver_high_side_standard_vt by iout_low_vout (0.200 uA at ss_cold); that slip moved
+       the model's current at ss_cold and VOUT 1.15 V from 0.6225 to 0.5960 uA (model bench on a
+       patched copy)
    * - DR15
      - The 1 nF rise "from empty" describes a start the macro cannot make.
      - medium
      - Clock-level parameters of the model as tables over VOUT; the lowest VOUT at which the
        transistors pump is stated.
-     - steady at VOUT 0.5, 0.7 and 0.9 V against the model
-     - pending: answered with the model, not built yet
+     - steady at VOUT 0.5, 0.7 and 0.9 V against the model (``make datasheet``)
+     - transistors at 0.5, 0.7, 0.9 V: tt -0.005, 0.038, 0.805 uA; ss_cold no clk3, -0.047,
+       0.118 uA. Model: tt no clock at 0.5 V, 0.040 and 0.831 uA; ss_cold no clock at 0.5 and
+       0.7 V, 0.151 uA at 0.9 V. Lowest VOUT that pumps: 0.7 V at tt, 0.9 V at ss_cold
    * - SR1
      - A wake-up that settles into a weak state passes, because its 90 % reference came from its
        own final current.
@@ -138,5 +146,5 @@ crossings come from the runs in doc/crossings.md.
      - An active-low RESET_N at VDDD level on the macro and the sequencer clears all state
        asynchronously, without CLK.
      - every whole-circuit bench; the sequencer's reset test
-     - CI: every bench pulses RESET_N; the Icarus reset test is pending with the sequencer's
-       bench
+     - CI: every bench pulses RESET_N; the Icarus reset test on the RTL and the kit-cell netlist
+       leaves no output unknown (seq_unknown 0)

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from . import parameters, records
 from .measure import MeasureError, steady as measure_steady
-from .model import ModelError, NODES, TheveninSource, level_at, steady, trace_period
+from .model import ModelError, TheveninSource, level_at, steady, trace_period
 
 ROOT = parameters.ROOT
 SPICE_INIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set ngbehavior=hsa")

@@ -1,4 +1,3 @@
-import os
 import re
 import subprocess
 from dataclasses import dataclass
@@ -115,8 +114,9 @@ def run_deck(directory, name, lines):
     path.write_text("\n".join([f"emmer-lift model parameters: {name}"] + lines + [".end", ""]))
     result = subprocess.run(["ngspice", "-b", path.name], cwd=directory, capture_output=True, text=True)
     (Path(directory) / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "error" in result.stderr.lower() and "fatal" in result.stderr.lower():
-        raise ModelError(f"ngspice failed on {path} (exit {result.returncode}); see {name}.log")
+    errors = [line for line in (result.stdout + result.stderr).splitlines() if line.lstrip().lower().startswith("error")]
+    if result.returncode != 0 or errors:
+        raise ModelError(f"ngspice failed on {path} (exit {result.returncode}, {len(errors)} errors); see {name}.log")
 
 
 def _columns(path, count):
@@ -128,11 +128,6 @@ def _columns(path, count):
     if data.shape[1] != 2 * count:
         raise ModelError(f"{path}: {data.shape[1]} columns, expected {2 * count}")
     return data[:, 1::2]
-
-
-def _control(header, netlists):
-    return [f".include {header}"] + [f".include {path}" for path in netlists] + [
-        ".control", "set num_threads=1", "set wr_vecnames=0"]
 
 
 # SWITCH TABLES

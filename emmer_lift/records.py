@@ -4,12 +4,10 @@ from dataclasses import replace
 import numpy as np
 
 from .measure import clock_edges, load_table, STEADY_COLUMNS
-from .model import (NODES, PUMP_CAPS, Circuit, ModelError, Photodiode, Pump, level_at, run_phases, schedule,
-                    start_state, steady, trace_period)
+from .model import NODES, ModelError, Photodiode, Pump, steady, trace_period
 
 STORAGE = 1e-9                  # F
 LEVEL_VOUTS = (0.5, 0.7, 0.9, 1.0, 1.15, 1.3, 1.45, 1.6)
-LOW_VOUTS = (0.5, 0.7, 0.9)
 FREQUENCIES = (50e3, 100e3, 200e3, 400e3, 800e3, 1.6e6)
 WIDTH_FACTORS = (0.25, 0.5, 1.0, 2.0)
 OPEN_CIRCUIT_VOLTAGES = (0.35, 0.375, 0.40, 0.425, 0.45, 0.475, 0.50)
@@ -87,29 +85,41 @@ def scaled_pump(pump, factor, period):
 
 
 def boundary(pump, level, source, frequencies=FREQUENCIES, factors=WIDTH_FACTORS):
-    """Gross charge a period at each clock and switch width, against that at the slowest clock."""
+    """Gross charge a period at each clock and switch width."""
     rows = []
     for factor in factors:
-        reference = None
         for frequency in sorted(frequencies):
             period = 1 / frequency
             row = {"width_factor": factor, "frequency_hz": frequency}
             try:
                 operating = steady(scaled_pump(pump, factor, period), with_period(level, pump.period, period), source)
-                charge = operating.iout_gross * period
-                reference = reference or charge
-                row |= {"charge_pc": charge * 1e12, "share": charge / reference}
+                row["charge_pc"] = operating.iout_gross * period * 1e12
             except ModelError as error:
                 row["error"] = str(error)
             rows.append(row)
     return rows
 
 
+def shares(rows, factor):
+    """(clock, charge a period over the most charge a period at that width), by clock.
+
+    At ff_hot reverse leakage lowers the charge at slow clocks too, so the reference is the
+    plateau's top, not the slowest clock."""
+    points = sorted((row["frequency_hz"], row["charge_pc"]) for row in rows
+                    if row["width_factor"] == factor and "charge_pc" in row)
+    most = max((charge for _, charge in points), default=0.0)
+    if most <= 0:
+        return []
+    return [(frequency, charge / most) for frequency, charge in points]
+
+
 def boundary_frequency(rows, factor, share=1 / math.sqrt(2)):
-    """Clock at which the charge a period falls to `share` of the slow-clock charge."""
-    points = sorted((row["frequency_hz"], row["share"]) for row in rows
-                    if row["width_factor"] == factor and "share" in row)
-    for (f0, s0), (f1, s1) in zip(points, points[1:]):
+    """Clock above the plateau at which the charge a period falls to `share` of its top."""
+    points = shares(rows, factor)
+    if not points:
+        return float("nan")
+    top = max(range(len(points)), key=lambda k: points[k][1])
+    for (f0, s0), (f1, s1) in zip(points[top:], points[top + 1:]):
         if s0 > share >= s1:
             weight = (s0 - share) / (s0 - s1)
             return math.exp(math.log(f0) + weight * (math.log(f1) - math.log(f0)))

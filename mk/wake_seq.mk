@@ -31,6 +31,7 @@ seq-bench-build: build/seq/rtl/wake_seq_tb build/seq/gates_tb.vvp build/seq/rtl_
 	build/seq/gates_reset.vvp
 
 build/seq/rtl/wake_seq_tb: $(SEQ_MODEL) benches/seq/wake_seq_tb.sv $(SEQ_RTL)
+	mkdir -p $(@D)
 	verilator --binary --timing --sched-zero-delay -j 2 --top-module wake_seq_tb \
 		--Mdir $(@D) -o $(@F) $^
 

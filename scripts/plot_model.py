@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import io
 import json
 import math
 import sys
@@ -8,6 +9,9 @@ from pathlib import Path
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
+from PIL import Image, PngImagePlugin
+
+from emmer_lift.records import WIDTH_FACTORS, boundary_frequency, shares
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
@@ -27,8 +31,14 @@ def load(runs):
 def finish(figure, path):
     figure.text(0.01, 0.01, SOURCE, fontsize=7, color="0.4")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(path, dpi=100, metadata={"Software": "scripts/plot_model.py"})
+    canvas = io.BytesIO()
+    figure.savefig(canvas, dpi=100, format="png")
     plt.close(figure)
+
+    # a 64-colour palette keeps the plot small
+    metadata = PngImagePlugin.PngInfo()
+    metadata.add_text("Software", "scripts/plot_model.py")
+    Image.open(canvas).convert("RGB").quantize(colors=64).save(path, optimize=True, pnginfo=metadata)
     print(f"wrote {path}")
 
 
@@ -81,22 +91,24 @@ def plot_sag(records, doc):
 def plot_boundary(records, doc):
     figure, axes = plt.subplots(1, 2, figsize=(8, 4.2))
     rows = records["tt"]["boundary"]
-    for factor in sorted({row["width_factor"] for row in rows}):
-        points = sorted((row["frequency_hz"], row["share"]) for row in rows
-                        if row["width_factor"] == factor and "share" in row)
+    for factor in WIDTH_FACTORS:
+        points = shares(rows, factor)
         axes[0].plot([p[0] / 1e3 for p in points], [p[1] for p in points], marker="o", label=f"W x{factor:g}")
     axes[0].axhline(1 / math.sqrt(2), color="0.5", linestyle=":")
     axes[0].axvline(200, color="0.5", linestyle="--")
-    axes[0].set(xscale="log", xlabel="clock (kHz)", ylabel="charge a period / charge at 50 kHz",
+    axes[0].set(xscale="log", xlabel="clock (kHz)", ylabel="charge a period / its most",
                 title="tt, VOUT 1.15 V")
     axes[0].legend(fontsize=8)
     for corner, record in records.items():
-        pairs = sorted((float(k), v) for k, v in record["boundary_hz"].items() if v == v)
+        pairs = [(factor, boundary_frequency(record["boundary"], factor)) for factor in WIDTH_FACTORS]
+        pairs = [(factor, frequency) for factor, frequency in pairs if frequency == frequency]
         axes[1].plot([p[0] for p in pairs], [p[1] / 1e3 for p in pairs], marker="o", color=COLOURS[corner],
                      label=corner)
     axes[1].axhline(200, color="0.5", linestyle="--")
     axes[1].set(xscale="log", yscale="log", xlabel="switch width factor", ylabel="boundary (kHz)",
                 title="clock at which the charge falls to 1/sqrt(2)")
+    axes[1].set_xticks(WIDTH_FACTORS, [f"{factor:g}" for factor in WIDTH_FACTORS])
+    axes[1].xaxis.set_minor_locator(matplotlib.ticker.NullLocator())
     axes[1].legend(fontsize=8)
     for axis in axes:
         axis.grid(alpha=0.3, which="both")
@@ -119,7 +131,7 @@ def main():
         lowest = record.get("rise_lowest", {}).get("time_us", [float("nan")])[-1]
         lines.append(f"| {corner} | {record['lowest_pumping_vout']:g} | {record['rise_empty']['time_us'][-1] / 1e3:.2f} "
                      f"| {lowest:.0f} | {record['ripple_model_mv']:.3f} | {record['ripple_transistor_mv']:.3f} "
-                     f"| {record['boundary_hz']['1'] / 1e3:.0f} |")
+                     f"| {boundary_frequency(record['boundary'], 1.0) / 1e3:.0f} |")
     table.write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
 

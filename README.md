@@ -31,40 +31,52 @@ READY <---|          |       +-----------+   +------------------------->  | reus
 ## Results
 
 From `signoff run signoff/emmer_lift.toml` in the CI run of 2026-12-23 (`.ci/run` on a clean clone,
-wall time 602 s). Every row ran on the core extracted from its layout (C only) and the other
-blocks as schematics with their estimated wire loads, so signoff's own table says "on the
-schematic" for each. Mismatch is 8 fixed-seed samples at tt.
+wall time WALL_TIME s). Every analog row ran on the core extracted from its layout (C only) and the
+other blocks as schematics with their estimated wire loads, so signoff's own table says "on the
+schematic" for each. Mismatch is 8 fixed-seed samples at tt. The model's figures come from
+emmer_lift/model.py with parameters from block runs on the same netlist at each corner.
 
 | row | limit | unit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
-| pump_tt, iout (VOUT 1.15 V) | >= 0.5 | uA | 0.974 | 0.605 | 0.728 | met, extracted core |
-| iout_mismatch (worst of 8) | >= 0.5 | uA | 0.971 | | | met, extracted core |
-| efficiency (efficiency_stretch >= 45 at tt) | >= 35 | % | 61.4 | 57.4 | 49.5 | met, extracted core |
-| reuse_gain | >= 0.5 | % | 1.50 | | | met, extracted core |
+| pump_tt, iout (VOUT 1.15 V) | >= 0.5 | uA | 0.974 | 0.605 | 0.729 | met, extracted core |
+| iout_mismatch (worst of 8) | >= 0.5 | uA | 0.973 | | | met, extracted core |
+| efficiency (efficiency_stretch >= 45 at tt) | >= 35 | % | 61.4 | 57.4 | 49.6 | met, extracted core |
+| reuse_gain | >= 0.5 | % | 1.51 | | | met, extracted core |
 | wakeup (wakeup_stretch <= 20), VOUT 1.10 V | <= 40 | cycles | 9 | 16 | 7 | met, extracted core |
 | pdown, VOUT 1.6 V | <= 10 | nA | 0.019 | 0.040 | 0.107 | met, extracted core |
 | iclk | <= 0.3 | uA | 0.141 | | | met, extracted core |
-| model_agreement | <= 10 | % | | | | pending: no model yet |
-| seq_bench, seq_unknown, seq_* of the flow | | | | | | pending: not built yet |
-| iout_low_vout (project's row, VOUT 1.0 V) | >= 0.5 | uA | 1.064 | 0.531 | 1.137 | met, extracted core |
-| iout_high_vout (project's row, VOUT 1.6 V, VPV 0.45 V) | >= 0 | uA | 0.120 | 0.222 | -1.453 | unmet at ff_hot, pending |
+| model_agreement (model against transistors) | <= 10 | % | 1.4 | 2.9 | 2.1 | met, model against extracted core |
+| seq_bench, seq_unknown | 0 | | SEQ_FAILURES, SEQ_UNKNOWN | | | met, RTL and kit-cell netlist |
+| seq_route | 0 | | 0 | | | met, stock flow |
+| seq_setup_slow, seq_hold_slow (ss_n40C_1v28) | >= 0 | ns | 39.56, 2.06 | | | met, stock flow, 5 % derate |
+| seq_setup_fast, seq_hold_fast (ff_n40C_1v65) | >= 0 | ns | 47.87, 0.207 | | | met, stock flow, 5 % derate |
+| seq_leakage (ff_100C_1v65, a bound for 70 C) | reported | nW | 448 | | | stretch, Liberty |
+| iout_low_vout (project's row, VOUT 1.0 V) | >= 0.5 | uA | 1.064 | 0.532 | 1.137 | met, extracted core |
+| iout_high_vout (project's row, VOUT 1.6 V, VPV 0.45 V) | >= 0 | uA | 0.117 | 0.223 | -1.456 | unmet at ff_hot, pending |
+| seq_runt (project's row, VDDD 1.0 and 1.6 V) | 0 | pulses | 0 | 0 | 0 | met, sequencer on transistors |
+
+The model's own figures beside the transistors' at VOUT 1.15 V: 0.988, 0.623 and 0.744 uA
+(transistors 0.974, 0.605 and 0.729 uA); each model solve ran 23 to 45 times faster than the
+transistor run at its corner.
 
 `signoff run signoff/dickson_core.toml` in the same run passed DRC (KLayout and Magic), LVS and
-core_iout on the extracted core alone (0.741 uA at ss_cold, the least of the three corners). The
-core is 351 x 244.5 um (0.086 mm2). Both planted faults were caught: the gate drivers of
-iso_switch on VCK (pdown) and a missing via3 on one top-plate unit (LVS).
+core_iout on the extracted core alone. The core is 351 x 244.5 um (0.086 mm2). All four planted
+faults were caught: the gate drivers of iso_switch on VCK (pdown), a missing via3 on one
+top-plate unit (LVS), the drivers' high side on nfet_01v8 (iout_low_vout, 0.200 uA at ss_cold)
+and a synchroniser flop dropped (seq_bench).
 
 The same run also printed these figures, which no row limits:
 
 | figure | unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | minimum VPV while pumping | V | 0.370 | 0.381 | 0.363 |
-| smallest gap between an output stage and clk3 | ns | 9.2 | 11.3 | 7.3 |
-| sequencer current from VDDD asleep, 1.6 V | nA | 1.80 | 1.39 | 4.53 |
+| smallest gap between an output stage and clk3 | ns | 9.2 | 11.2 | 6.7 |
+| sequencer current from VDDD asleep, 1.6 V | nA | 1.77 | 1.38 | 4.54 |
 | EN to READY | cycles | 23.5 | 23.5 | 23.5 |
 
-Over the whole VPV and VOUT range the net current is in doc/crossings.md. Below 4 x VPV the
-storage cannot be reached, and with EN high the net current there is negative.
+Over the whole VPV and VOUT range the net current is in doc/datasheet.md and doc/crossings.md.
+The net current falls below zero short of 4 x VPV at the top of the storage range, and there a
+macro with EN high drains the storage.
 
 ## Getting started
 
@@ -89,7 +101,7 @@ sweeps over VPV and VOUT, the wake-up runs and the model's records at every corn
 redraws every PNG in doc/.
 
 CI (`.ci/run`) installs what it uses and runs `make test`. Its wall time on this machine's
-8 cores was 602 s in the run above.
+8 cores was WALL_TIME s in the run above.
 
 ## Pins
 

@@ -58,7 +58,57 @@ There is no trim.
 
 ## Electrical characteristics
 
-RESULTS_TABLE
+Every row of the specification, at VPV 0.40 V through 1 kohm unless given. Figures marked CI come
+from `signoff run signoff/emmer_lift.toml` in the CI run that the README names, with the core
+extracted from its layout (C only) and the other blocks as schematics with their estimated wire
+loads. Figures marked model come from emmer_lift/model.py in the same run.
+
+| parameter | condition | limit | tt | ss_cold | ff_hot | unit | source |
+|---|---|---|---|---|---|---|---|
+| net output current | VOUT 1.15 V | >= 0.5 | 0.974 | 0.605 | 0.729 | uA | CI, steady |
+| net output current, 8 mismatch samples (least) | VOUT 1.15 V | >= 0.5 | 0.973 | | | uA | CI, steady |
+| efficiency, clock path counted | VOUT 1.15 V | >= 35 (45 at tt, stretch) | 61.4 | 57.4 | 49.6 | % | CI, steady |
+| input charge saved by charge reuse | VOUT 1.15 V | >= 0.5 | 1.51 | | | % | CI, reuse |
+| wake-up to 90 % of steady current | VOUT 1.10 V, nodes discharged | <= 40 (20 stretch) | 9 | 16 | 7 | cycles | CI, wakeup |
+| power-down current from VOUT (VOUT and VDDA) | VOUT 1.6 V, EN low | <= 10 | 0.019 | 0.040 | 0.107 | nA | CI, pdown |
+| clock-path current (VDDA and VDDD) | VOUT 1.15 V | <= 0.3 at tt | 0.141 | 0.134 | 0.174 | uA | CI, steady |
+| model against transistors | VOUT 1.15 V | <= 10 | 1.4 | 2.9 | 2.1 | % | CI, model |
+| net output current at the bottom of the storage range (own row) | VOUT 1.0 V | >= 0.5 | 1.064 | 0.532 | 1.137 | uA | CI, steady |
+| net output current at the top (own row) | VOUT 1.6 V, VPV 0.45 V | >= 0 | 0.117 | 0.223 | -1.456 | uA | CI, steady; unmet at ff_hot |
+| runt pulses on CKG, EN at 8 phases (own row) | VDDD 1.0 and 1.6 V | 0 | 0 | 0 | 0 | | CI, runt |
+
+Sleep current: the analog side draws the pdown figures above from VOUT and VDDA. The sequencer
+is outside that row; in the same pdown transient it drew 1.77, 1.38 and 4.54 nA from VDDD at
+1.6 V. Its Liberty leakage after the stock flow (59 cells with clock and hold buffers) is 448 nW
+at ff_100C_1v65, about 270 nA at 1.65 V, a bound for 70 C that the transistor figure at 70 C lies
+far below.
+
+The sequencer's logic rows come from commands with no analog corner:
+
+| row | figure | source |
+|---|---|---|
+| self-checking bench failures (Verilator on the RTL, Icarus on the kit-cell netlist) | 0 | CI, seq_bench |
+| outputs unknown after reset (Icarus, RTL and netlist from unknown state) | 0 | CI, seq_bench |
+| routing violations | 0 | CI, seq_flow |
+| setup and hold slack, ss_n40C_1v28, 5 % derate | 39.56 ns, 2.06 ns | CI, seq_flow |
+| setup and hold slack, ff_n40C_1v65, 5 % derate | 47.87 ns, 0.207 ns | CI, seq_flow |
+
+Records that no row limits:
+
+| parameter | condition | tt | ss_cold | ff_hot | unit | source |
+|---|---|---|---|---|---|---|
+| output ripple on 1 nF, model | VOUT 1.15 V | 1.39 | 0.75 | 1.76 | mV | model records |
+| output ripple on 1 nF, transistor current | VOUT 1.15 V | 1.55 | 0.85 | 1.94 | mV | model records |
+| rise of 1 nF from empty to 1.15 V (clock supplied, see below) | | 2.63 | 10.7 | 1.22 | ms | model records |
+| rise of 1 nF from the lowest VOUT that pumps to 1.15 V | | 1190 (from 0.7 V) | 571 (from 0.9 V) | 479 (from 0.7 V) | us | model records |
+| lowest VOUT that pumps | VOUT 0.5, 0.7, 0.9 V | 0.7 | 0.9 | 0.7 (model only) | V | transistors (datasheet sweeps); model at ff_hot |
+| slow-switching boundary at the drawn switch widths | VOUT 1.15 V | 457 | 225 | 899 | kHz | model records |
+| minimum VPV while pumping | VOUT 1.15 V | 0.370 | 0.381 | 0.363 | V | CI, steady |
+
+The ripple is the peak-to-peak voltage that one period of the pump's output current leaves on a
+1 nF storage whose load takes the mean, from the model's period and from the transistor steady
+run's current. ngspice's devices make no noise in a transient, so neither figure includes device
+noise.
 
 ## Curves
 
@@ -68,31 +118,90 @@ RESULTS_TABLE
 
 ![Efficiency against VOUT](efficiency_vs_vout.png)
 
-CURVES_TEXT
+The curves come from the steady bench on transistors (extracted core, other blocks as schematics)
+at every corner, VPV 0.35, 0.40 and 0.45 V and eight VOUTs (`make datasheet-transistors`, tables
+in build/datasheet/steady.md). The net current falls with VOUT for two reasons. The stage step
+g = (VOUT - VPV) / 3 leaves less charge a period as VOUT nears 4 x VPV, and above about
+1.3 V at ff_hot the neighbour-gated PMOS switches start to conduct backwards near their lvt
+thresholds (design review, DR13). The net current is therefore negative well below 4 x VPV at
+ff_hot, from about VOUT 1.2 V at VPV 0.35 V, 1.4 V at 0.40 V and 1.5 V at 0.45 V, and at tt from
+1.5 V at VPV 0.40 V. A macro with EN high then drains the storage, so EN should be low while VOUT
+sits in the shaded region. At 1.6 V and VPV 0.45 V the net current is -1.46 uA at ff_hot, which
+misses the project's own row iout_high_vout (pending, with three recorded attempts in
+doc/design-notes.md).
+
+At VPV 0.35 V the net current at ss_cold is 0.25 uA or less over the whole storage range, and
+0.19 uA at ff_hot at 1.15 V. No row of the specification asks for VPV 0.35 V.
+
+Below the storage range (DR15, VPV 0.40 V) the transistors give 0.038 uA at VOUT 0.7 V and
+0.81 uA at 0.9 V at tt, and -0.047 uA at 0.7 V and 0.12 uA at 0.9 V at ss_cold. At 0.5 V the
+generator's clk3 and the drivers never switch. The lowest VOUT at which the macro pumps is thus
+0.7 V at tt and 0.9 V at ss_cold.
 
 ### Wake-up
 
 ![Net current per cycle after EN](wakeup_per_cycle.png)
 
-WAKE_TEXT
+After EN rises with every internal node discharged, the net current into VOUT held at 1.10 V
+reaches 90 % of its steady value after 9 cycles at tt, 16 at ss_cold and 7 at ff_hot (wakeup
+bench, extracted core). The first cycles after PON draw a few uA from VOUT while the header
+charges VCK and the core's nodes fill; the plot clips those dips at -1 uA and gives their values.
+READY rises 23.5 cycles after EN at every corner, after the sequencer's count of 20 CKG cycles.
 
 ### Start-up and rise of the storage
 
 ![Rise of a 1 nF storage](rise_1nf.png)
 
-RISE_TEXT
+The macro cannot start from an empty storage without the later cold-start pump: at VOUT 0 the
+sequencer has no supply and the drivers' high side no gate drive. The left plot is therefore a
+model figure under an assumption that the macro cannot meet by itself: the clock-level
+parameters are held at their VOUT 1.15 V values and the clock path's charge is not taken from
+the storage, as if the cold-start pump supplied the clock. Even so the rise is slow at first,
+because below about 0.6 V the stage step is too small for the neighbour-gated switches, and only
+the start-up pairs move charge (0.19 uA at tt and 0.045 uA at ss_cold into an empty storage).
+
+The right plot starts at the lowest VOUT at which the transistors pump (0.7 V at tt, 0.9 V at
+ss_cold; the model gives 0.7 V at ff_hot, where no transistor run was made below 1.0 V) and uses
+the clock-level tables at each VOUT, with the clock path fed from the storage. The model agrees
+with the transistors at those points: 0.040 against 0.038 uA at 0.7 V and 0.831 against
+0.805 uA at 0.9 V at tt, and 0.151 against 0.118 uA at 0.9 V at ss_cold. At ss_cold and 0.7 V the
+generator does not produce its phases as designed in the clock-path run, and the model has no
+figure there; the transistors give -0.047 uA.
 
 ### Photodiode sag under load
 
 ![VPV under load](vpv_sag.png)
 
-SAG_TEXT
+The benches hold VPV's source at 0.40 V behind 1 kohm. A real on-chip photodiode is a current
+source in parallel with its junction, and the pump's draw pulls it down. The model joins a
+junction of 500 x 500 um (250,000 um2, 2,000 um of edge), taken from the kit's photodiode card
+at each corner (saturation current 11 pA at tt, 0.16 pA at ss_cold, 2.4 nA at ff_hot; ideality
+1.079; 36 pF at 0.4 V at tt), to the core at VOUT 1.15 V. The shunt is set to 1 Gohm because the
+card has none. Its photocurrent is chosen for each open-circuit voltage: 0.40 V takes 18.5 uA at
+tt, 1.1 uA at ss_cold and 665 uA at ff_hot.
+
+Where the photocurrent is not far above the pump's input current of a few uA, VPV sags well below
+the open-circuit voltage: at an open-circuit voltage of 0.40 V the mean VPV is 0.386 V at tt,
+0.327 V at ss_cold and 0.396 V at ff_hot, and the net current 0.95, 0.11 and 0.74 uA. The
+specification's 0.5 uA then needs an open-circuit voltage of about 0.37 V at tt, 0.38 V at
+ff_hot and 0.43 V at ss_cold. The minima (dashed) are lower than the transistor runs show with a held
+source, because the model applies the drivers' DC characteristic from the start of each phase,
+while the transistors' high side follows its slow gate ramp.
 
 ### Slow-switching boundary
 
 ![Slow-switching boundary](slow_switching_boundary.png)
 
-BOUNDARY_TEXT
+In the slow-switching limit every transfer completes, so the charge a period does not depend on
+the clock; past the boundary it falls as the switches run out of time. The model runs the core
+at VOUT 1.15 V with its switch tables scaled by a width factor and the drive pulses stretched or
+shortened with the period (the gaps and clk3 are delays of the generator and stay). The boundary
+is the clock at which the charge a period falls to 1/sqrt(2) of its most. At the drawn widths it
+lies at 457 kHz at tt, 225 kHz at ss_cold and 899 kHz at ff_hot, so the 200 kHz clock sits just
+inside the slow-switching limit at ss_cold. At ff_hot the charge a period also falls at slow
+clocks, where the switches' reverse leakage acts for longer; the reference is therefore the
+plateau's top, not the slowest clock. The slope of IOUT against VOUT is no measure of the output
+resistance here, because the neighbour-gated switches conduct better as VOUT rises.
 
 ### Core layout
 
@@ -104,8 +213,47 @@ picture comes from layout/render_png.py.
 
 ## The model
 
-MODEL_TEXT
+emmer_lift/model.py is a per-cycle charge balance of the two-branch core. It covers what the
+charge-pump and joint harvester models of E. Ferro Santiago, "Light Micro-Energy Harvesting in
+Standard CMOS Technologies" (Chapter 1, sections 1.1.1 "Charge Pump Models" and 1.1.2 "Joint
+Model of Harvester and DC-DC Converters") include, but it is solved phase by phase from device
+tables rather than averaged. Its state is the voltage of every core node (VPV, D1, D2, VCORE, the eight flying
+nodes and both plates) with C dV/dt = I(V):
+
+- C is the matrix of the pump caps and of every capacitor of the extracted netlist between those
+  nodes or to ground, with the drivers' wire loads. The bottom-plate fraction alpha is 0.86 % at
+  tt (0.97 % at cap low), and the largest top-plate fraction beta is 0.39 %.
+- Every switch is a table of its current against Vg - Vx and Vy - Vx, x being the node that holds
+  its body, from a DC sweep of its own kit device at the corner (10 mV and 20 mV grid).
+- The drivers are tables of the current into the plate against VPV and the plate voltage, with
+  the output stage held high or low, from DC sweeps of bp_driver at each VOUT (VCK = VOUT).
+- The reuse switch and the isolation switch are tables at each VOUT in the same way.
+- Each period runs P1, gap, P3, gap, P2, gap, P3, gap, with the drive and clk3 widths from a
+  transient of the clock path alone (sequencer, header, generator, both drivers on plates loaded
+  as the core loads them) at each VOUT. That run also gives the clock-path charge a period, which
+  comes off the net current.
+- The source is either the benches' held voltage behind 1 kohm or a photodiode: photocurrent
+  into a junction with its shunt and capacitance, behind 1 kohm.
+
+Periods repeat from stage-level starting values until the node voltages repeat within 10 uV and
+the output charge within 0.01 %. The command bench `model` (`signoff run`, every corner) makes
+the block runs from the netlist that signoff supplies, runs the steady bench on the same netlist
+and prints both currents and their difference (the model_agreement row). pytest holds the model
+to known answers: with ideal switches it gives 4 x VPV open circuit and an output resistance of
+3 / (2 f C); a plate parasitic alpha adds alpha C VPV of input charge per cap and period, and
+reuse halves that; the photodiode's open-circuit voltage solves Iph = Is (exp(V / n Vt) - 1) +
+V / Rsh; bad parameters are refused.
 
 ## How the figures were made
 
-SOURCES_TEXT
+- CI: `.ci/run` on a clean clone, which runs `make test` and so `signoff run` on
+  signoff/emmer_lift.toml and signoff/dickson_core.toml. The README names the run and its commit.
+- Transistor curves: `make datasheet-transistors` (scripts/datasheet_runs.py runs `signoff sim` on
+  the steady and wakeup benches; scripts/plot_curves.py draws iout_vs_vout.png,
+  efficiency_vs_vout.png and wakeup_per_cycle.png). Extracted core, other blocks as schematics.
+  The tables are written to build/datasheet/.
+- Model records: `make datasheet-model` runs emmer_lift/model_bench.py with `--records` at every
+  corner through `signoff sim`, with parameters from block runs on the same netlist;
+  scripts/plot_model.py draws rise_1nf.png, vpv_sag.png and slow_switching_boundary.png.
+- Layout picture: layout/render_png.py on the GDS of `make layout`.
+- `make datasheet` runs all of these (about an hour on three cores).
