@@ -31,7 +31,7 @@ READY <---|          |       +-----------+   +------------------------->  | reus
 ## Results
 
 From `signoff run signoff/emmer_lift.toml` in the CI run of 2026-12-23 (`.ci/run` on a clean clone,
-wall time WALL_TIME s). Every analog row ran on the core extracted from its layout (C only) and the
+wall time 1292 s, commit ee897ab). Every analog row ran on the core extracted from its layout (C only) and the
 other blocks as schematics with their estimated wire loads, so signoff's own table says "on the
 schematic" for each. Mismatch is 8 fixed-seed samples at tt. The model's figures come from
 emmer_lift/model.py with parameters from block runs on the same netlist at each corner.
@@ -56,7 +56,7 @@ emmer_lift/model.py with parameters from block runs on the same netlist at each 
 | seq_runt (project's row, VDDD 1.0 and 1.6 V) | 0 | pulses | 0 | 0 | 0 | met, sequencer on transistors |
 
 The model's own figures beside the transistors' at VOUT 1.15 V: 0.988, 0.623 and 0.744 uA
-(transistors 0.974, 0.605 and 0.729 uA); each model solve ran 23 to 45 times faster than the
+(transistors 0.974, 0.605 and 0.729 uA); each model solve ran 19 to 31 times faster than the
 transistor run at its corner.
 
 `signoff run signoff/dickson_core.toml` in the same run passed DRC (KLayout and Magic), LVS and
@@ -101,7 +101,7 @@ sweeps over VPV and VOUT, the wake-up runs and the model's records at every corn
 redraws every PNG in doc/.
 
 CI (`.ci/run`) installs what it uses and runs `make test`. Its wall time on this machine's
-8 cores was WALL_TIME s in the run above.
+8 cores was 1292 s in the run above.
 
 ## Pins
 

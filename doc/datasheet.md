@@ -98,7 +98,7 @@ Records that no row limits:
 | parameter | condition | tt | ss_cold | ff_hot | unit | source |
 |---|---|---|---|---|---|---|
 | output ripple on 1 nF, model | VOUT 1.15 V | 1.39 | 0.75 | 1.76 | mV | model records |
-| output ripple on 1 nF, transistor current | VOUT 1.15 V | 1.55 | 0.85 | 1.94 | mV | model records |
+| output ripple on 1 nF, transistor current | VOUT 1.15 V | 1.55 | 0.85 | 1.94 | mV | steady run of the model records, extracted core |
 | rise of 1 nF from empty to 1.15 V (clock supplied, see below) | | 2.63 | 10.7 | 1.22 | ms | model records |
 | rise of 1 nF from the lowest VOUT that pumps to 1.15 V | | 1190 (from 0.7 V) | 571 (from 0.9 V) | 479 (from 0.7 V) | us | model records |
 | lowest VOUT that pumps | VOUT 0.5, 0.7, 0.9 V | 0.7 | 0.9 | 0.7 (model only) | V | transistors (datasheet sweeps); model at ff_hot |
