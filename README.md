@@ -30,10 +30,10 @@ READY <---|          |       +-----------+   +------------------------->  | reus
 
 ## Results
 
-From `signoff run signoff/emmer_lift.toml` in the CI run of 2026-12-23 (`.ci/run` on a clean clone,
-wall time 1292 s, commit ee897ab). Every analog row ran on the core extracted from its layout (C only) and the
-other blocks as schematics with their estimated wire loads, so signoff's own table says "on the
-schematic" for each. Mismatch is 8 fixed-seed samples at tt. The model's figures come from
+From `signoff run signoff/emmer_lift.toml` in the CI run of 2026-12-23 (`.ci/run` on a clean
+clone of commit ee897ab, wall time 1292 s). Every analog row ran on the core extracted from its
+layout (C only) and the other blocks as schematics with their estimated wire loads, so signoff's
+own table says "on the schematic" for each. Mismatch is 8 fixed-seed samples at tt. The model's figures come from
 emmer_lift/model.py with parameters from block runs on the same netlist at each corner.
 
 | row | limit | unit | tt | ss_cold | ff_hot | status |
