@@ -121,8 +121,13 @@ def pulse_widths(time, signal, level):
 
 # INTEGRALS
 
+def cumulative(time, signal):
+    """Trapezoid integral of the sampled signal from the first sample to each sample."""
+    return np.concatenate(([0.0], np.cumsum(np.diff(time) * (signal[1:] + signal[:-1]) / 2)))
+
+
 def _primitive(time, signal, points):
-    area = np.concatenate(([0.0], np.cumsum(np.diff(time) * (signal[1:] + signal[:-1]) / 2)))
+    area = cumulative(time, signal)
     k = np.clip(np.searchsorted(time, points, side="right") - 1, 0, len(time) - 2)
     step = points - time[k]
     value = signal[k] + (signal[k + 1] - signal[k]) * step / (time[k + 1] - time[k])

@@ -91,10 +91,10 @@ def long_records(env):
               "alpha": max(pump.alpha("BPA"), pump.alpha("BPB")), "no_clock": {}}
 
     # clock levels over VOUT; where the clock path does not run, no level
-    levels = []
+    levels, load = [], parameters.plate_load(pump)
     for vout in records.LEVEL_VOUTS:
         try:
-            levels += parameters.clock_levels(directory, header, netlist, [vout], vdd, parameters.plate_load(pump))
+            levels += parameters.clock_levels(directory, header, netlist, [vout], vdd, load)
         except ModelError as error:
             result["no_clock"][f"{vout:g}"] = str(error)
     result["levels"] = [{"vout": level.vout, "drive_ns": level.drive_time * 1e9, "reuse_ns": level.reuse_time * 1e9,

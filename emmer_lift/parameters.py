@@ -218,15 +218,15 @@ def parasitics(core_caps, driver_caps):
 
 def clock_levels(directory, header, netlist, vouts, vpv, plate_load):
     """Driver, reuse and isolation tables at each VOUT, and the clock run's phase widths and charge."""
-    return [ClockLevel(**_dc_level(directory, header, netlist, vout),
+    reuse = reuse_device(read_subckt(netlist, "dickson_core")[1])
+    return [ClockLevel(**_dc_level(directory, header, netlist, vout, reuse),
                        **_clock_run(directory, header, netlist, vout, vpv, plate_load))
             for vout in vouts]
 
 
-def _dc_level(directory, header, netlist, vout):
+def _dc_level(directory, header, netlist, vout, reuse):
     name = f"level_{vout:.3f}"
     plates, vpvs, isos = grid(PLATE_GRID), grid(VPV_GRID), grid(ISO_GRID)
-    reuse = reuse_device(read_subckt(netlist, "dickson_core")[1])
     lines = [f".include {header}", f".include {netlist}",
         f"VCK vck 0 {vout}", f"VOUT vout 0 {vout}",
         # driver held high and held low

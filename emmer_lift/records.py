@@ -3,7 +3,7 @@ from dataclasses import replace
 
 import numpy as np
 
-from .measure import clock_edges, load_table, STEADY_COLUMNS
+from .measure import STEADY_COLUMNS, clock_edges, cumulative, load_table
 from .model import NODES, ModelError, Photodiode, Pump, steady, trace_period
 
 STORAGE = 1e-9                  # F
@@ -60,9 +60,7 @@ def transistor_ripple(directory, settle=15, storage=STORAGE):
         raise ModelError(f"steady record has {len(edges)} clock edges")
     start, stop = edges[-2], edges[-1]
     inside = (time >= start) & (time <= stop)
-    t, i = time[inside], current[inside]
-    charge = np.concatenate(([0.0], np.cumsum(np.diff(t) * (i[1:] + i[:-1]) / 2)))
-    return ripple(t, charge, stop - start, storage)
+    return ripple(time[inside], cumulative(time[inside], current[inside]), stop - start, storage)
 
 
 # SLOW-SWITCHING BOUNDARY
