@@ -1,7 +1,6 @@
 import argparse
 import json
 import os
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -11,7 +10,6 @@ from .measure import MeasureError, steady as measure_steady
 from .model import ModelError, TheveninSource, level_at, steady, trace_period
 
 ROOT = parameters.ROOT
-SPICE_INIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set ngbehavior=hsa")
 
 
 class BenchError(Exception):
@@ -36,14 +34,9 @@ def transistor_steady(directory, header, netlist):
         lines.append(line)
     path = Path(directory) / "steady.sp"
     path.write_text("\n".join(lines) + "\n")
-    (Path(directory) / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
     start = time.perf_counter()
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=directory, capture_output=True, text=True)
-    elapsed = time.perf_counter() - start
-    (Path(directory) / "steady.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice failed on {path} (exit {result.returncode}); see steady.log")
-    return measure_steady(Path(directory)), elapsed
+    parameters.ngspice(path)
+    return measure_steady(Path(directory)), time.perf_counter() - start
 
 
 def agreement(env):

@@ -109,14 +109,27 @@ def _geometry(device):
 
 # NGSPICE
 
+# Every run of the model bench reads the same settings as signoff's own decks, whatever order
+# the runs come in.
+SPICE_INIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set ngbehavior=hsa")
+
+
+def ngspice(path):
+    """Run a deck in its own folder, log beside it, and fail on an exit code or an error line."""
+    path = Path(path)
+    (path.parent / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True)
+    path.with_suffix(".log").write_text(result.stdout + result.stderr)
+    errors = [line for line in (result.stdout + result.stderr).splitlines() if line.lstrip().lower().startswith("error")]
+    if result.returncode != 0 or errors:
+        raise ModelError(f"ngspice failed on {path} (exit {result.returncode}, {len(errors)} errors); "
+                         f"see {path.with_suffix('.log').name}")
+
+
 def run_deck(directory, name, lines):
     path = Path(directory) / f"{name}.sp"
     path.write_text("\n".join([f"emmer-lift model parameters: {name}"] + lines + [".end", ""]))
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=directory, capture_output=True, text=True)
-    (Path(directory) / f"{name}.log").write_text(result.stdout + result.stderr)
-    errors = [line for line in (result.stdout + result.stderr).splitlines() if line.lstrip().lower().startswith("error")]
-    if result.returncode != 0 or errors:
-        raise ModelError(f"ngspice failed on {path} (exit {result.returncode}, {len(errors)} errors); see {name}.log")
+    ngspice(path)
 
 
 def _columns(path, count):
