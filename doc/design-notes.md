@@ -224,7 +224,8 @@ and the results look like a lost precision in ngspice, not a junction.
 of edge (saturation current, ideality, bottom and sidewall capacitance with their grading),
 applies SPICE's temperature laws at the corner, and reads the corner's capacitance factor
 (sw_func_psd_nw_cj) back from ngspice (emmer_lift/parameters.py). For the stated junction of
-500 x 500 um this gives a saturation current of 0.16 pA and 34 pF at 0.4 V at ss_cold.
+500 x 500 um this gives a saturation current of 0.16 pA and 34 pF at 0.4 V at ss_cold
+(`make datasheet-model`).
 
 ## Sequencer flops misread in the runt bench
 
