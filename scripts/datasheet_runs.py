@@ -19,7 +19,7 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 SWEEPS = {
     "steady": {"bench": "steady", "corners": CORNERS, "vdd": (0.35, 0.40, 0.45),
                "vout": (1.0, 1.1, 1.15, 1.2, 1.3, 1.4, 1.5, 1.6)},
-    "low_vout": {"bench": "steady", "corners": ("tt", "ss_cold"), "vdd": (0.40,),
+    "low_vout": {"bench": "steady", "corners": CORNERS, "vdd": (0.40,),
                  "vout": (0.5, 0.7, 0.9)},
     "wakeup": {"bench": "wakeup", "corners": CORNERS, "vdd": (0.40,), "vout": (1.10,)},
 }
