@@ -43,3 +43,4 @@ include mk/wake_seq.mk
 include mk/seq_flow.mk
 include mk/datasheet.mk
 include mk/model_records.mk
+include mk/cold_start.mk

@@ -7,15 +7,17 @@ from pathlib import Path
 import numpy as np
 
 STEADY_COLUMNS = ("clk", "vsrc", "vpv", "ipv", "iout", "iclk", "vout", "vck",
-                  "p3", "gh_a", "gl_a", "gh_b", "gl_b")
+                  "p3", "gh_a", "gl_a", "gh_b", "gl_b", "cs_ck")
 REUSE_COLUMNS = ("clk", "ipv", "iout")
 WAKE_COLUMNS = ("clk", "en", "iout", "ready")
 PDOWN_COLUMNS = ("clk", "ivout", "iseq", "vck")
 CORE_COLUMNS = ("clk", "ipv", "iout")
 RUNT_COLUMNS = ("clk", "ckg")
+COLD_RISE_COLUMNS = ("vout", "vout_ok", "ready")
 GATES = ("gh_a", "gl_a", "gh_b", "gl_b")
 FINAL_CYCLES = 5                # wake-up: cycles averaged for ifinal
 RUNT_FRACTION = 0.4             # a CKG pulse shorter than this part of the clock period is a runt
+LOGIC_FLOOR = 0.1               # V: below this VOUT no output on VOUT is read as a logic level
 
 
 class MeasureError(Exception):
@@ -112,11 +114,22 @@ def high_spans(time, signal, level):
     return starts, stops
 
 
+def edge_rate(time, signal, level, start, stop):
+    """Rising crossings of the signal through level per second, between start and stop."""
+    rises = rising_crossings(time, signal, level)
+    return np.count_nonzero((rises >= start) & (rises < stop)) / (stop - start)
+
+
 def pulse_widths(time, signal, level):
     """Widths of the high and of the low pulses between the first and the last crossing of level."""
     starts, stops = high_spans(time, signal, level)
     whole = (starts > time[0]) & (stops < time[-1])
     return stops[whole] - starts[whole], starts[1:] - stops[:-1]
+
+
+def logic_high(output, supply):
+    """1 where an output on the supply rail is above half of it, and the rail above LOGIC_FLOOR."""
+    return ((output > supply / 2) & (supply > LOGIC_FLOOR)).astype(float)
 
 
 # INTEGRALS
@@ -295,6 +308,9 @@ def steady(directory, settle=15, min_cycles=5, frac=0.1):
         gates = [crop(time, table[name], start, stop)[1] for name in GATES]
         gap = gap_min(window_time, p3, gates, frac * mean["vck"])
 
+        # the cold-start ring must stay stopped while the main pump runs
+        ring = edge_rate(time, table["cs_ck"], mean["vsrc"] / 2, start, stop)
+
     return {
         "iout_ua": mean["iout"] * 1e6,
         "ipv_ua": mean["ipv"] * 1e6,
@@ -302,6 +318,7 @@ def steady(directory, settle=15, min_cycles=5, frac=0.1):
         "eff_pct": eff,
         "vpv_min_v": vpv.min(),
         "gap_min_ns": gap * 1e9,
+        "cs_freq_khz": ring / 1e3,
     }
 
 
@@ -378,6 +395,30 @@ def runt(directory):
             "ckg_pulses": len(high)}
 
 
+def cold_rise(directory):
+    path = directory / "cold_rise.dat"
+    table = load_table(path, COLD_RISE_COLUMNS)
+    with _about(path):
+        time, vout = table["time"], table["vout"]
+        ok = logic_high(table["vout_ok"], vout)
+        rises = rising_crossings(time, ok, 0.5)
+        if len(rises) == 0:
+            raise MeasureError("VOUT_OK never rises")
+        start = rises[0]
+        falls = falling_crossings(time, ok, 0.5)
+        ready = rising_crossings(time, logic_high(table["ready"], vout), 0.5)
+        ready = ready[ready > start]
+        if len(ready) == 0:
+            raise MeasureError("READY never rises after VOUT_OK")
+    return {
+        "t_ok_ms": start * 1e3,
+        "vout_at_ok_v": float(np.interp(start, time, vout)),
+        "t_ready_ms": ready[0] * 1e3,
+        "vok_falls": int(np.count_nonzero(falls > start)),
+        "vout_end_v": vout[-1],
+    }
+
+
 # COMMAND LINE
 
 def _count(text, least=0):
@@ -401,7 +442,7 @@ def _fraction(text):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m emmer_lift.measure",
                                      description="Figures of the emmer-lift benches from their wrdata files.")
-    parser.add_argument("mode", choices=("steady", "core", "reuse", "wakeup", "pdown", "runt"))
+    parser.add_argument("mode", choices=("steady", "core", "reuse", "wakeup", "pdown", "runt", "cold_rise"))
     parser.add_argument("--dir", type=Path, help="folder of the data files (default $SIGNOFF_DIR)")
     parser.add_argument("--settle", type=_count, default=15, help="cycles skipped before the window (15)")
     parser.add_argument("--min-cycles", type=_positive, default=5, help="fewest whole cycles in the window (5)")
@@ -427,6 +468,8 @@ def main(argv=None):
             figures = wakeup(directory, args.settle, args.min_cycles, args.hold)
         elif args.mode == "runt":
             figures = runt(directory)
+        elif args.mode == "cold_rise":
+            figures = cold_rise(directory)
         else:
             figures = pdown(directory, args.cycles)
     except MeasureError as error:

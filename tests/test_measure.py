@@ -98,6 +98,14 @@ def test_cycle_means_follow_each_cycle():
     assert means[15:] == pytest.approx([0.9, 0.7, 0.8, 0.8, 0.8, 0.8], abs=1e-3)
 
 
+def test_edge_rate_counts_rising_edges_in_the_window():
+    time = np.arange(0, 101) * 1e-6
+    square = (np.arange(0, 101) % 10 < 5).astype(float)
+    assert measure.edge_rate(time, square, 0.5, 0, 100e-6) == pytest.approx(100e3, rel=0.11)
+    assert measure.edge_rate(time, square, 0.5, 20e-6, 60e-6) == pytest.approx(100e3)
+    assert measure.edge_rate(time, np.zeros(101), 0.5, 0, 100e-6) == 0
+
+
 def test_cycle_means_need_a_clock_edge():
     time = np.linspace(0, 1, 11)
     with pytest.raises(MeasureError, match="no clock edge"):
@@ -233,8 +241,31 @@ def test_cli_steady(tmp_path):
     result = run("steady", copy_cases(tmp_path, steady="steady"))
     assert figures(result) == pytest.approx({
         "iout_ua": 0.8, "ipv_ua": 5.0, "iclk_ua": 0.2, "eff_pct": 46.0,
-        "vpv_min_v": 0.394, "gap_min_ns": 20.0,
+        "vpv_min_v": 0.394, "gap_min_ns": 20.0, "cs_freq_khz": 0.0,
     }, rel=1e-5)
+
+
+def test_cli_steady_ring_running(tmp_path):
+    result = run("steady", copy_cases(tmp_path, steady="steady_ring"))
+    assert figures(result)["cs_freq_khz"] == pytest.approx(400.0, rel=1e-6)
+
+
+def test_cli_cold_rise(tmp_path):
+    result = run("cold_rise", copy_cases(tmp_path, cold_rise="cold_rise"))
+    assert figures(result) == pytest.approx({
+        "t_ok_ms": 2.00001, "vout_at_ok_v": 1.12, "t_ready_ms": 2.30001, "vok_falls": 0,
+        "vout_end_v": 1.15,
+    }, rel=1e-6, abs=1e-9)
+
+
+def test_cli_cold_rise_counts_a_hiccup(tmp_path):
+    result = run("cold_rise", copy_cases(tmp_path, cold_rise="cold_rise_hiccup"))
+    assert figures(result)["vok_falls"] == 1
+
+
+def test_cli_cold_rise_needs_ready(tmp_path):
+    assert_refused(run("cold_rise", copy_cases(tmp_path, cold_rise="cold_rise_not_ready")),
+                   "READY never rises after VOUT_OK")
 
 
 def test_cli_steady_dir_option(tmp_path):
@@ -340,12 +371,14 @@ def negated(name):
     ("steady", nan_in_iout, "iout is nan"),
     ("steady", text_in("iout"), "not a number"),
     ("steady", rows_swapped, "time does not increase"),
-    ("steady", cut_short(), "values under 14 names"),
+    ("steady", cut_short(), "values under 15 names"),
     ("steady", dropped("iout"), "missing column iout"),
     ("steady", negated("ipv"), "input power not positive"),
     ("core", dropped("iout"), "missing column iout"),
     ("core", first_cycle_only, "shorter than one whole clock cycle"),
     ("core", text_in("iout"), "not a number"),
+    ("cold_rise", dropped("vout_ok"), "missing column vout_ok"),
+    ("cold_rise", text_in("vout", row=5), "not a number"),
 ])
 def test_cli_rejects_garbled_record(tmp_path, mode, change, message):
     rewrite(copy_cases(tmp_path, **{mode: mode}) / f"{mode}.dat", change)

@@ -113,8 +113,17 @@ def scaled(part, gain, offset=0.0):
 
 # CASES
 
-def steady_case(iout, ipv, count=22, first=15):
-    """Pump record whose window after `first` cycles holds iout and ipv (uA) exactly on average."""
+def ring(start, stop, period, high=0.40):
+    """Square wave of the cold-start ring from start to stop (ns), low outside."""
+    spans = [(rise, rise + period // 2) for rise in range(start, stop - period // 2, period)]
+    return pulses(spans, high)
+
+
+def steady_case(iout, ipv, count=22, first=15, ring_until=None):
+    """Pump record whose window after `first` cycles holds iout and ipv (uA) exactly on average.
+
+    The cold-start ring runs at 400 kHz until ring_until (ns), by default the window's start.
+    """
     last = count - 1
     ipv_levels = held(count, first, last, ipv + 1, ipv, ipv + 2)
     ipv_wave = added(stepped(ipv_levels, first, last), ripple(count, 1.0))
@@ -134,6 +143,7 @@ def steady_case(iout, ipv, count=22, first=15):
                              ripple(count, 0.05)), UA),
         "vout": constant(VDD),
         "vck": constant(VDD),
+        "cs_ck": ring(100, edge(first) if ring_until is None else ring_until, 2500),
     }
     signals.update(gates_and_p3(count, halves, VDD))
     return signals, edge(last, 2000)
@@ -175,6 +185,26 @@ def pdown_case(count=25, cycles=10):
     return signals, edge(last, 2000)
 
 
+def cold_rise_case(hiccup=False, ready=True):
+    """1 nF from empty: VOUT_OK at 1.12 V and 2.0 ms, READY at 2.3 ms, the record ends at 2.6 ms.
+
+    The detector's output sits just above half of VOUT near 0 V, where no output is a logic level.
+    With hiccup, VOUT_OK falls once at 2.1 ms and rises again at 2.15 ms.
+    """
+    ms = 1_000_000
+    vout = ([0, ms // 10, 2 * ms, 2 * ms + 100_000, 2 * ms + 150_000, 2 * ms + 600_000],
+            [0.0, 0.06, 1.12, 1.07, 1.10, 1.15])
+    ok_spans = ([(2 * ms, 2 * ms + 100_000), (2 * ms + 150_000, 3 * ms)] if hiccup
+                else [(2 * ms, 3 * ms)])
+    ok = added(pulses(ok_spans, 1.12), ([0, ms // 10, ms // 5], [0.0, 0.04, 0.0]))
+    signals = {
+        "vout": vout,
+        "vout_ok": ok,
+        "ready": pulses([(2 * ms + 300_000, 3 * ms)], 1.13) if ready else constant(0.0),
+    }
+    return signals, 2 * ms + 600_000
+
+
 # wake-up windows (uA against a 1.0 uA reference)
 SETTLING = [0.0, 0.05, 0.3, 0.6, 0.85, 0.93, 0.96, 0.87, 0.92, 0.95, 0.97] + [0.98] * 9
 NEVER = [0.0, 0.05, 0.3, 0.6, 0.85, 0.89, 0.88] + [0.89] * 13
@@ -192,11 +222,12 @@ GAP_OVERLAP = (             # gl_b falls 6 ns after p3 rises
     GAP_RISE[1],
 )
 
-STEADY_NAMES = "clk vsrc vpv ipv iout iclk vout vck p3 gh_a gl_a gh_b gl_b"
+STEADY_NAMES = "clk vsrc vpv ipv iout iclk vout vck p3 gh_a gl_a gh_b gl_b cs_ck"
 GAP_NAMES = "p3 gh_a gl_a gh_b gl_b vck"
 
 CASES = {
     "steady": (steady_case(iout=0.8, ipv=5.0), STEADY_NAMES),
+    "steady_ring": (steady_case(iout=0.8, ipv=5.0, ring_until=edge(22)), STEADY_NAMES),
     "reuse_on": (steady_case(iout=0.8, ipv=4.0), STEADY_NAMES),
     "reuse_off": (steady_case(iout=0.8, ipv=5.0), STEADY_NAMES),
     "wake_ref": (steady_case(iout=1.0, ipv=5.0), STEADY_NAMES),
@@ -205,6 +236,9 @@ CASES = {
     "wake_never": (wake_case(NEVER), "clk en iout ready"),
     "wake_not_ready": (wake_case(SETTLING, ready_cycle=None), "clk en iout ready"),
     "pdown": (pdown_case(), "clk ivout iseq vck"),
+    "cold_rise": (cold_rise_case(), "vout vout_ok ready"),
+    "cold_rise_hiccup": (cold_rise_case(hiccup=True), "vout vout_ok ready"),
+    "cold_rise_not_ready": (cold_rise_case(ready=False), "vout vout_ok ready"),
     "gap_rise": (gap_case(*GAP_RISE), GAP_NAMES),
     "gap_fall": (gap_case(*GAP_FALL), GAP_NAMES),
     "gap_overlap": (gap_case(*GAP_OVERLAP), GAP_NAMES),

@@ -1,0 +1,44 @@
+emmer-lift cold_rise: 1 nF from empty on the cold start, then the main pump woken by a chip stand-in
+.include blocks/emmer_lift.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.param period=5u edge=5n
+
+* PHOTODIODE AND EMPTY STORAGE
+VSOURCE source 0 {vdd}
+RSOURCE source vpv 1k
+CSTORE vout 0 1n
+
+* CHIP STAND-IN ON VOUT
+* VOUT_OK is the chip's power-good: it releases RESET_N, gates the chip's 200 kHz clock into CLK
+* and raises EN two CLK cycles later. The clock source stands for the chip's own oscillator.
+VOSC osc 0 pulse(0 1.0 {period/2} {edge} {edge} {period/2-edge} {period})
+ROSC osc osc_in 1k
+XCLOCK vout_ok osc_in 0 0 vout vout clk sky130_fd_sc_hd__and2_1
+XENABLE1 clk vout vout_ok 0 0 vout vout enable_meta sky130_fd_sc_hd__dfrtp_1
+XENABLE2 clk enable_meta vout_ok 0 0 vout vout en sky130_fd_sc_hd__dfrtp_1
+
+XDUT vpv vout vout vout 0 clk en vout_ok vout ready vout_ok emmer_lift
+
+.save v(vout) v(vout_ok) v(ready) v(en) v(vpv)
+
+* The rise stops 40 clock periods after READY rather than at a fixed time, because the cold
+* start's rate spans decades over the corners. 400 ms only bounds a start that never comes.
+.control
+stop when v(ready) > 0.8
+tran 10n 400m 0 1u uic
+let ready_at = time[length(time) - 1]
+delete all
+let stop_at = ready_at + 200u
+stop when time > $&stop_at
+resume
+let steps = length(time)
+echo "steps = $&steps"
+set wr_singlescale
+set wr_vecnames
+let vout = v(vout)
+let vout_ok = v(vout_ok)
+let ready = v(ready)
+let en = v(en)
+wrdata cold_rise.dat vout vout_ok ready en vpv
+.endc
+.end

@@ -10,7 +10,8 @@ trapezoid means are exact. The clock period is 5 us, its first rising edge at 3 
 
 | file | known answer |
 | --- | --- |
-| steady.dat | after 15 cycles: iout 0.8 uA, ipv 5 uA, iclk 0.2 uA, eff 46 %, vpv min 0.394 V, gap 20 ns |
+| steady.dat | after 15 cycles: iout 0.8 uA, ipv 5 uA, iclk 0.2 uA, eff 46 %, vpv min 0.394 V, gap 20 ns; the cold-start ring (cs_ck, 400 kHz) stops before the window, so 0 kHz |
+| steady_ring.dat | as steady.dat, with the ring running through the window: 400 kHz |
 | reuse_on.dat, reuse_off.dat | ratio 5.0 and 6.25, gain 20 % |
 | wake_ref.dat | iout 1.0 uA after 15 cycles |
 | core.dat | after 15 cycles: iout 0.7 uA, ipv 0.75 uA |
@@ -18,6 +19,9 @@ trapezoid means are exact. The clock period is 5 us, its first rising edge at 3 
 | wake_not_ready.dat | as wake.dat, READY never rises |
 | wake_never.dat | peaks at 89 % of the reference |
 | pdown.dat | last 10 cycles: ivout 4 nA, iseq 1.5 nA, vck 0.012 V |
+| cold_rise.dat | VOUT_OK rises at 2.0 ms with VOUT 1.12 V, READY at 2.3 ms, no fall, VOUT 1.15 V at the end; VOUT_OK 40 mV above half of VOUT near 0.03 V is no rise |
+| cold_rise_hiccup.dat | as cold_rise.dat, VOUT_OK falls once at 2.1 ms and rises again |
+| cold_rise_not_ready.dat | as cold_rise.dat, READY never rises |
 | gap_rise.dat, gap_fall.dat, gap_overlap.dat | gap 24 ns, 14 ns, -6 ns at 10 % of vck = 1.0 V |
 
 Each steady-type record is different before its window, in its first two window cycles (raised
