@@ -18,7 +18,10 @@ REN en_source en 1k
 VREUSE reuse_source 0 {reuse*vout}
 RREUSE reuse_source reuse_en 1k
 
-XDUT vpv vout_pin vdda_pin vddd_pin 0 clk en reset_n reuse_en ready emmer_lift
+XDUT vpv vout_pin vdda_pin vddd_pin 0 clk en reset_n reuse_en ready vout_ok emmer_lift
+
+* CHIP INPUT ON VOUT_OK
+CVOUT_OK vout_ok 0 10f
 
 * INITIAL NODES
 * With charged = 1 the DC nodes sit at their stage levels and the flying caps at their low-phase

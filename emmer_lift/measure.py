@@ -13,9 +13,12 @@ WAKE_COLUMNS = ("clk", "en", "iout", "ready")
 PDOWN_COLUMNS = ("clk", "ivout", "iseq", "vck")
 CORE_COLUMNS = ("clk", "ipv", "iout")
 RUNT_COLUMNS = ("clk", "ckg")
+VOK_COLUMNS = ("vout", "vok", "stop", "vidle", "idet")
 GATES = ("gh_a", "gl_a", "gh_b", "gl_b")
 FINAL_CYCLES = 5                # wake-up: cycles averaged for ifinal
 RUNT_FRACTION = 0.4             # a CKG pulse shorter than this part of the clock period is a runt
+FALSE_HIGH_BELOW = 0.9          # V: below this VOUT, VOUT_OK and STOP must stay low
+IDLE_SETTLED = 1e-3             # V: the detector copy's supply may move this much in its window
 
 
 class MeasureError(Exception):
@@ -378,6 +381,54 @@ def runt(directory):
             "ckg_pulses": len(high)}
 
 
+def half_rail_edges(time, vout, signal):
+    """Rising and falling crossings of signal through vout / 2."""
+    difference = signal - vout / 2
+    return rising_crossings(time, difference, 0.0), falling_crossings(time, difference, 0.0)
+
+
+def vok_thresholds(time, vout, vok):
+    """VOUT at the first rise of VOUT_OK while VOUT climbs, and at its first fall once VOUT descends."""
+    rises, falls = half_rail_edges(time, vout, vok)
+    peak = time[np.argmax(vout)]
+    rises = rises[rises <= peak]
+    if len(rises) == 0:
+        raise MeasureError("VOUT_OK never rises through VOUT/2 while VOUT climbs")
+    falls = falls[falls > peak]
+    if len(falls) == 0:
+        raise MeasureError("VOUT_OK never falls through VOUT/2 while VOUT descends")
+    return np.interp(rises[0], time, vout), np.interp(falls[0], time, vout)
+
+
+def false_highs(vout, vok, stop, below=FALSE_HIGH_BELOW):
+    """Samples with VOUT below `below` and VOUT_OK or STOP above VOUT / 2."""
+    high = (vok > vout / 2) | (stop > vout / 2)
+    return int(np.sum((vout < below) & high))
+
+
+def vok(directory):
+    path = directory / "vok.dat"
+    table = load_table(path, VOK_COLUMNS)
+    with _about(path):
+        time, vout = table["time"], table["vout"]
+        rise, fall = vok_thresholds(time, vout, table["vok"])
+
+        # the copy's current over the second half of the record, once its supply holds still
+        first, last = (time[0] + time[-1]) / 2, time[-1]
+        supply = crop(time, table["vidle"], first, last)[1]
+        if np.ptp(supply) > IDLE_SETTLED:
+            raise MeasureError(f"detector copy's supply moves {np.ptp(supply):.6g} V in the second half")
+        idle = mean_between(time, table["idet"], first, last)
+
+    return {
+        "vok_rise_v": rise,
+        "vok_fall_v": fall,
+        "vok_hysteresis_v": rise - fall,
+        "vok_false_high": false_highs(vout, table["vok"], table["stop"]),
+        "idet_na": idle * 1e9,
+    }
+
+
 # COMMAND LINE
 
 def _count(text, least=0):
@@ -401,7 +452,7 @@ def _fraction(text):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m emmer_lift.measure",
                                      description="Figures of the emmer-lift benches from their wrdata files.")
-    parser.add_argument("mode", choices=("steady", "core", "reuse", "wakeup", "pdown", "runt"))
+    parser.add_argument("mode", choices=("steady", "core", "reuse", "wakeup", "pdown", "runt", "vok"))
     parser.add_argument("--dir", type=Path, help="folder of the data files (default $SIGNOFF_DIR)")
     parser.add_argument("--settle", type=_count, default=15, help="cycles skipped before the window (15)")
     parser.add_argument("--min-cycles", type=_positive, default=5, help="fewest whole cycles in the window (5)")
@@ -427,6 +478,8 @@ def main(argv=None):
             figures = wakeup(directory, args.settle, args.min_cycles, args.hold)
         elif args.mode == "runt":
             figures = runt(directory)
+        elif args.mode == "vok":
+            figures = vok(directory)
         else:
             figures = pdown(directory, args.cycles)
     except MeasureError as error:

@@ -445,6 +445,70 @@ def test_cli_runt_rejects_missing_file(tmp_path):
     assert_refused(result, "runt.dat: no such file")
 
 
+# VOUT_OK THRESHOLDS
+
+@pytest.mark.parametrize("name, rise, fall", [
+    ("vok", 1.12, 1.04),
+    ("vok_swapped", 1.04, 1.12),        # a falling threshold above the rising one: negative hysteresis
+])
+def test_cli_vok_thresholds(tmp_path, name, rise, fall):
+    result = run("vok", copy_cases(tmp_path, vok=name))
+    assert figures(result) == pytest.approx({
+        "vok_rise_v": rise, "vok_fall_v": fall, "vok_hysteresis_v": rise - fall,
+        "vok_false_high": 0, "idet_na": 1.5,
+    }, abs=1e-4)
+
+
+def test_cli_vok_counts_false_highs(tmp_path):
+    result = run("vok", copy_cases(tmp_path, vok="vok_false_high"))
+    assert figures(result) == pytest.approx({
+        "vok_rise_v": 1.12, "vok_fall_v": 1.04, "vok_hysteresis_v": 0.08,
+        "vok_false_high": 6, "idet_na": 1.5,
+    }, abs=1e-4)
+
+
+def test_false_highs_only_below_the_limit():
+    vout = np.array([0.5, 0.89, 0.9, 1.2])
+    assert measure.false_highs(vout, vout, 0 * vout) == 2
+    assert measure.false_highs(vout, 0 * vout, vout) == 2
+    assert measure.false_highs(vout, vout, vout) == 2
+    assert measure.false_highs(vout, 0.49 * vout, 0.49 * vout) == 0
+
+
+def test_cli_vok_rejects_record_without_rise(tmp_path):
+    assert_refused(run("vok", copy_cases(tmp_path, vok="vok_never")), "VOUT_OK never rises")
+
+
+def stays_high(rows):
+    vout, vok = rows[0].index("vout"), rows[0].index("vok")
+    rise = next(k for k, row in enumerate(rows[1:], 1) if float(row[vok]) > 0)
+    for row in rows[rise:]:
+        row[vok] = row[vout]
+    return rows
+
+
+def supply_moving(rows):
+    rows[-1][rows[0].index("vidle")] = "1.5"
+    return rows
+
+
+@pytest.mark.parametrize("change, message", [
+    (text_in("vok", row=5), "not a number: 'abc'"),
+    (cut_short(row=5), "5 values under 6 names"),
+    (dropped("vok"), "missing column vok"),
+    (dropped("idet"), "missing column idet"),
+    (stays_high, "VOUT_OK never falls"),
+    (supply_moving, "supply moves"),
+])
+def test_cli_vok_rejects_garbled_record(tmp_path, change, message):
+    rewrite(copy_cases(tmp_path, vok="vok") / "vok.dat", change)
+    assert_refused(run("vok", tmp_path), message)
+
+
+def test_cli_vok_rejects_missing_file(tmp_path):
+    assert_refused(run("vok", tmp_path), "vok.dat: no such file")
+
+
 # CASE FILES
 
 def test_cases_are_up_to_date(tmp_path):

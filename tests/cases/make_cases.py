@@ -175,6 +175,46 @@ def pdown_case(count=25, cycles=10):
     return signals, edge(last, 2000)
 
 
+# VOUT RAMP (0 -> 0.9 V at 20 mV/ms, to 1.4 V and down to 0.8 V at 0.5 mV/ms)
+RAMP = ([0, 45_000_000, 1_045_000_000, 2_245_000_000], [0.0, 0.9, 1.4, 0.8])
+EDGE = 0.0005               # V of VOUT on each side of a VOUT_OK edge
+BLIP = 100_000              # rise and fall of a false-high pulse
+
+
+def ramp_time(level, climbing):
+    """Time at which the ramp passes level, on its climb or on its descent."""
+    times, levels = RAMP
+    if climbing:
+        return float(np.interp(level, levels[:3], times[:3]))
+    return float(np.interp(-level, [-v for v in levels[2:]], times[2:]))
+
+
+def vok_case(rise_v, fall_v, blips=(), stop_blips=(), idle_na=1.5):
+    """VOUT_OK follows VOUT between its rise at rise_v and its fall at fall_v.
+
+    Each edge spans EDGE of VOUT either side of its level, so that the crossing of VOUT / 2 lies
+    within a few microvolts of it. blips and stop_blips start false-high pulses of VOUT_OK and of
+    STOP, each two samples high. The detector copy draws 10 nA in the first half of the record
+    and idle_na in the second.
+    """
+    vok = constant(0.0)
+    if rise_v is not None:
+        top = RAMP[0][2]
+        vok = ([ramp_time(rise_v - EDGE, True), ramp_time(rise_v + EDGE, True), top,
+                ramp_time(fall_v + EDGE, False), ramp_time(fall_v - EDGE, False)],
+               [0.0, rise_v + EDGE, RAMP[1][2], fall_v + EDGE, 0.0])
+    end = RAMP[0][-1]
+    blip = lambda start: pulses([(start, start + 2 * BLIP)], 1.0)
+    signals = {
+        "vout": RAMP,
+        "vok": added(vok, *[blip(start) for start in blips]),
+        "stop": added(vok, *[blip(start) for start in stop_blips]),
+        "vidle": ([0, 80_000_000], [0.0, 1.6]),
+        "idet": ([0, end / 2 - 1_000_000, end / 2], [10 * NA, 10 * NA, idle_na * NA]),
+    }
+    return signals, end
+
+
 # wake-up windows (uA against a 1.0 uA reference)
 SETTLING = [0.0, 0.05, 0.3, 0.6, 0.85, 0.93, 0.96, 0.87, 0.92, 0.95, 0.97] + [0.98] * 9
 NEVER = [0.0, 0.05, 0.3, 0.6, 0.85, 0.89, 0.88] + [0.89] * 13
@@ -194,6 +234,7 @@ GAP_OVERLAP = (             # gl_b falls 6 ns after p3 rises
 
 STEADY_NAMES = "clk vsrc vpv ipv iout iclk vout vck p3 gh_a gl_a gh_b gl_b"
 GAP_NAMES = "p3 gh_a gl_a gh_b gl_b vck"
+VOK_NAMES = "vout vok stop vidle idet"
 
 CASES = {
     "steady": (steady_case(iout=0.8, ipv=5.0), STEADY_NAMES),
@@ -208,6 +249,11 @@ CASES = {
     "gap_rise": (gap_case(*GAP_RISE), GAP_NAMES),
     "gap_fall": (gap_case(*GAP_FALL), GAP_NAMES),
     "gap_overlap": (gap_case(*GAP_OVERLAP), GAP_NAMES),
+    "vok": (vok_case(1.12, 1.04), VOK_NAMES),
+    "vok_swapped": (vok_case(1.04, 1.12), VOK_NAMES),
+    "vok_false_high": (vok_case(1.12, 1.04, blips=[2_240_000_000], stop_blips=[20_000_000, 30_000_000]),
+                       VOK_NAMES),
+    "vok_never": (vok_case(None, None), VOK_NAMES),
 }
 
 

@@ -1,0 +1,81 @@
+.subckt vout_detect VOUT PON VOUT_OK STOP VSS
+
+* DIVIDER
+* Thirteen equal diodes carry one current, so each takes VOUT/13 at every corner. Each sits in
+* its own isolated p-well with its body on its source, so that no body effect skews the split.
+* lvt at W 1, L 4: VOUT/13 still passes about 0.2 pA at ss_cold and 1.0 V and under 0.1 nA at
+* ff_hot and 1.6 V, and each element's 34 fF keeps the split close to resistive on a ramp.
+XD1 T1 T1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD2 T2 T2 T1 T1 sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD3 T3 T3 T2 T2 sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD4 T4 T4 T3 T3 sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD5 T5 T5 T4 T4 sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD6 T6 T6 T5 T5 sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD7 T7 T7 T6 T6 sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD8 T8 T8 T7 T7 sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD9 T9 T9 T8 T8 sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD10 T10 T10 T9 T9 sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD11 T11 T11 T10 T10 sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD12 T12 T12 T11 T11 sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD13 VOUT VOUT T12 T12 sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* HYSTERESIS
+* Once VOUT_OK is high this switch shorts the top element: the taps become k/12 of VOUT, so the
+* falling threshold is 12/13 of the rising one.
+XH T12 OK_B VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* COMPARATOR
+* The pair weighs T4 on nfet_01v8 against T3 on nfet_01v8_lvt, so it balances where VOUT/13
+* equals the threshold difference of the two flavours. At L 1 um that difference is 82, 87 and
+* 93 mV at ss, tt and ff and moves under 1 mV over 0..70 C and over five decades of current, so
+* the tail's spread over the corners leaves the threshold alone. W 1 um: the difference was
+* taken at that width, and a wider pair moved the thresholds apart over the corners.
+XS PAIR_S T4 CS CS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XL PAIR_L T3 CS CS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Cascodes from T6 hold both drains at one level; without them the balance moved with CMP by
+* 16 mV/V of drain voltage (DIBL), and the hysteresis collapsed.
+XCS MIR T6 PAIR_S CS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCL CMP T6 PAIR_L CS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The tail's gate sits on VSS, so its current is the lvt leakage whatever VOUT is: 0.8 nA at
+* ff_hot and 1.6 V, about 2 pA at ss_cold.
+XT CS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
+* pfet_01v8 for the mirror: an lvt one leaks more at zero gate drive than the pair carries at
+* low VOUT and would pull CMP high. Small, because MIR charges its gates from the pair current.
+XPM MIR MIR VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPO CMP MIR VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* OUTPUT CHAIN
+* Each pull-down passes through a limiter gated from T2, which bounds the crowbar of a stage
+* whose input moves slowly near a threshold to a few nA at ff_hot (over 30 nA without it, enough
+* to stall a weak cold start just below the threshold) and still passes about 10 pA at ss_cold.
+* Nodes that rest low have a weak pfet_01v8 and an lvt pull-down, nodes that rest high a
+* pfet_01v8 and a standard pull-down, so that at a VOUT too low for the comparator every node
+* already sits at its resting rail and neither output can start high.
+XI2P CMP_B CMP VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XI2N CMP_B CMP I2S VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; CMP rests at the tail's source level, 0.1..0.3 V
+XI2L I2S T2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+XI3P OK_I CMP_B VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XI3N OK_I CMP_B I3S VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI3L I3S T2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+XI4P OK_B OK_I VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XI4N OK_B OK_I I4S VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XI4L I4S T2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* VOUT_OK
+XI5P VOUT_OK OK_B VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XI5N VOUT_OK OK_B I5S VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI5L I5S T2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58       ; the chip's input, 10 fF
+
+* STOP = VOUT_OK OR PON
+XNRP1 NOR_M OK_I VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNRP2 STOP_B PON NOR_M VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNRN1 STOP_B OK_I NRS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNRL NRS T2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNRN2 STOP_B PON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; PON is a clean logic level, no limiter
+XI6P STOP STOP_B VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XI6N STOP STOP_B I6S VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI6L I6S T2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58       ; the ring's stop gates, a few fF
+
+.ends

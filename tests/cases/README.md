@@ -19,6 +19,10 @@ trapezoid means are exact. The clock period is 5 us, its first rising edge at 3 
 | wake_never.dat | peaks at 89 % of the reference |
 | pdown.dat | last 10 cycles: ivout 4 nA, iseq 1.5 nA, vck 0.012 V |
 | gap_rise.dat, gap_fall.dat, gap_overlap.dat | gap 24 ns, 14 ns, -6 ns at 10 % of vck = 1.0 V |
+| vok.dat | VOUT 0 -> 1.4 -> 0.8 V: VOUT_OK rises at 1.12 V, falls at 1.04 V; no false high; idet 1.5 nA in the second half |
+| vok_swapped.dat | as vok.dat with the edges at 1.04 V rising and 1.12 V falling: hysteresis -0.08 V |
+| vok_false_high.dat | as vok.dat, with three two-sample pulses below 0.9 V (two on STOP, one on VOUT_OK): 6 false highs |
+| vok_never.dat | VOUT_OK never rises |
 
 Each steady-type record is different before its window, in its first two window cycles (raised
 then lowered by the same amount) and in the part cycle after its last edge, so a window taken
