@@ -1,10 +1,10 @@
 emmer-lift vok: VOUT_OK and STOP on VOUT ramped 0 -> {vout} -> 0.8 V, whole macro asleep, VPV dark at {vdd}
 .include blocks/emmer_lift.spice
 
-* The rise to 0.9 V follows the cold start's own rate. Above it the ramp runs at 62.5 mV/s, slow
-* against the detector at ss_cold: there a scratch run at half this rate read both thresholds
-* within 1 mV of this one.
-.param start=0.9 bottom=0.8 cold_rate=20 slow_rate=62.5m
+* The rise to 0.9 V follows the cold start's own rate. Above it the ramp runs at 31.25 mV/s, slow
+* against the detector at ss_cold, whose delay there is about 15 ms: a scratch run at half this
+* rate read both thresholds within a few mV of this one.
+.param start=0.9 bottom=0.8 cold_rate=20 slow_rate=31.25m
 .param top_at={start/cold_rate+(vout-start)/slow_rate}
 .param stop_at={top_at+(vout-bottom)/slow_rate}
 
