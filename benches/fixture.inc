@@ -18,7 +18,10 @@ REN en_source en 1k
 VREUSE reuse_source 0 {reuse*vout}
 RREUSE reuse_source reuse_en 1k
 
-XDUT vpv vout_pin vdda_pin vddd_pin 0 clk en reset_n reuse_en ready emmer_lift
+XDUT vpv vout_pin vdda_pin vddd_pin 0 clk en reset_n reuse_en ready vout_ok emmer_lift
+
+* CHIP INPUT ON VOUT_OK
+CVOUT_OK vout_ok 0 10f
 
 * INITIAL NODES
 * With charged = 1 the DC nodes sit at their stage levels and the flying caps at their low-phase
@@ -30,6 +33,12 @@ XDUT vpv vout_pin vdda_pin vddd_pin 0 clk en reset_n reuse_en ready emmer_lift
 + v(xdut.xcore.a2)={charged*(vdd+stage_step)} v(xdut.xcore.b2)={charged*(vdd+stage_step)}
 + v(xdut.xcore.a3)={charged*(vdd+2*stage_step)} v(xdut.xcore.b3)={charged*(vdd+2*stage_step)}
 + v(xdut.xcore.a4)={charged*vout} v(xdut.xcore.b4)={charged*vout}
+
+* The detector's divider starts split as it rests on a held VOUT. From zero its 1.8 pF charged
+* on picoamperes for longer than a record and added some 10 nA to the sleep current at ff_hot.
+.ic v(xdut.xdetect.t1)={1*vout/13} v(xdut.xdetect.t2)={2*vout/13} v(xdut.xdetect.t3)={3*vout/13} v(xdut.xdetect.t4)={4*vout/13}
++ v(xdut.xdetect.t5)={5*vout/13} v(xdut.xdetect.t6)={6*vout/13} v(xdut.xdetect.t7)={7*vout/13} v(xdut.xdetect.t8)={8*vout/13}
++ v(xdut.xdetect.t9)={9*vout/13} v(xdut.xdetect.t10)={10*vout/13} v(xdut.xdetect.t11)={11*vout/13} v(xdut.xdetect.t12)={12*vout/13}
 
 .save v(clk) v(en) v(ready) v(source) v(vpv) v(rail) i(vsource) i(vmeter_vout) i(vmeter_vdda) i(vmeter_vddd)
 + v(xdut.vck) v(xdut.p3) v(xdut.xdrva.gh) v(xdut.xdrva.gl) v(xdut.xdrvb.gh) v(xdut.xdrvb.gl)
