@@ -15,10 +15,12 @@ CORE_COLUMNS = ("clk", "ipv", "iout")
 RUNT_COLUMNS = ("clk", "ckg")
 VOK_COLUMNS = ("vout", "vok", "stop", "vidle", "idet")
 COLD_RISE_COLUMNS = ("vout", "vout_ok", "ready")
+COLDSTART_COLUMNS = ("cs_ck", "vpv", "ipv", "iring", "idrive", "iout", "steps")
 GATES = ("gh_a", "gl_a", "gh_b", "gl_b")
 FINAL_CYCLES = 5                # wake-up: cycles averaged for ifinal
 RUNT_FRACTION = 0.4             # a CKG pulse shorter than this part of the clock period is a runt
 LOGIC_FLOOR = 0.1               # V: below this VOUT no output on VOUT is read as a logic level
+COLD_SETTLE = 25                # coldstart: ring periods skipped while the pump fills from empty
 FALSE_HIGH_BELOW = 0.9          # V: below this VOUT, VOUT_OK and STOP must stay low
 IDLE_SETTLED = 1e-3             # V: the detector copy's supply may move this much in its window
 
@@ -470,6 +472,38 @@ def cold_rise(directory):
     }
 
 
+def step_count(steps):
+    """The step count that ngspice wrote beside the record, checked against its rows."""
+    if np.ptp(steps) != 0:
+        raise MeasureError("steps column is not one value")
+    count = steps[0]
+    if count != round(count) or count != len(steps):
+        raise MeasureError(f"steps column says {count:.6g}, the record holds {len(steps)} rows")
+    return int(count)
+
+
+def coldstart(directory, settle=COLD_SETTLE, min_cycles=5):
+    path = directory / "coldstart.dat"
+    table = load_table(path, COLDSTART_COLUMNS)
+    with _about(path):
+        time = table["time"]
+        steps = step_count(table["steps"])
+        edges = clock_edges(time, table["cs_ck"])
+        start, stop = cycle_window(edges, settle, min_cycles)
+        periods = np.count_nonzero((edges >= start) & (edges <= stop)) - 1
+        mean = {name: mean_between(time, table[name], start, stop)
+                for name in ("ipv", "iring", "idrive", "iout")}
+    return {
+        "cs_iout_na": mean["iout"] * 1e9,
+        "cs_ipv_na": mean["ipv"] * 1e9,
+        "cs_ipv_ring_na": mean["iring"] * 1e9,
+        "cs_ipv_drive_na": mean["idrive"] * 1e9,
+        "cs_freq_khz": periods / (stop - start) / 1e3,
+        "cs_periods": periods,
+        "steps": steps,
+    }
+
+
 # COMMAND LINE
 
 def _count(text, least=0):
@@ -494,9 +528,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m emmer_lift.measure",
                                      description="Figures of the emmer-lift benches from their wrdata files.")
     parser.add_argument("mode", choices=("steady", "core", "reuse", "wakeup", "pdown", "runt", "vok",
-                                         "cold_rise"))
+                                         "cold_rise", "coldstart"))
     parser.add_argument("--dir", type=Path, help="folder of the data files (default $SIGNOFF_DIR)")
-    parser.add_argument("--settle", type=_count, default=15, help="cycles skipped before the window (15)")
+    parser.add_argument("--settle", type=_count,
+                        help=f"cycles skipped before the window (15; coldstart {COLD_SETTLE})")
     parser.add_argument("--min-cycles", type=_positive, default=5, help="fewest whole cycles in the window (5)")
     parser.add_argument("--hold", type=_positive, default=5, help="wake-up: cycles the current must hold (5)")
     parser.add_argument("--cycles", type=_positive, default=10, help="pdown: last whole cycles averaged (10)")
@@ -509,21 +544,27 @@ def main(argv=None):
             parser.error("no --dir given and SIGNOFF_DIR is not set")
         directory = Path(os.environ["SIGNOFF_DIR"])
 
+    settle = args.settle
+    if settle is None:
+        settle = COLD_SETTLE if args.mode == "coldstart" else 15
+
     try:
         if args.mode == "steady":
-            figures = steady(directory, args.settle, args.min_cycles, args.frac)
+            figures = steady(directory, settle, args.min_cycles, args.frac)
         elif args.mode == "core":
-            figures = core(directory, args.settle, args.min_cycles)
+            figures = core(directory, settle, args.min_cycles)
         elif args.mode == "reuse":
-            figures = reuse(directory, args.settle, args.min_cycles)
+            figures = reuse(directory, settle, args.min_cycles)
         elif args.mode == "wakeup":
-            figures = wakeup(directory, args.settle, args.min_cycles, args.hold)
+            figures = wakeup(directory, settle, args.min_cycles, args.hold)
         elif args.mode == "runt":
             figures = runt(directory)
         elif args.mode == "vok":
             figures = vok(directory)
         elif args.mode == "cold_rise":
             figures = cold_rise(directory)
+        elif args.mode == "coldstart":
+            figures = coldstart(directory, settle, args.min_cycles)
         else:
             figures = pdown(directory, args.cycles)
     except MeasureError as error:

@@ -268,6 +268,33 @@ def test_cli_cold_rise_needs_ready(tmp_path):
                    "READY never rises after VOUT_OK")
 
 
+def test_cli_coldstart(tmp_path):
+    result = run("coldstart", copy_cases(tmp_path, coldstart="coldstart"))
+    assert figures(result) == pytest.approx({
+        "cs_iout_na": 30.0, "cs_ipv_na": 300.0, "cs_ipv_ring_na": 2.0, "cs_ipv_drive_na": 250.0,
+        "cs_freq_khz": 25.0, "cs_periods": 10, "steps": 152,
+    }, rel=1e-6)
+
+
+def test_cli_coldstart_window_follows_settle(tmp_path):
+    result = run("coldstart", copy_cases(tmp_path, coldstart="coldstart"), "--settle", "26")
+    assert figures(result)["cs_iout_na"] == pytest.approx(30.0 - 8.0 / 9, rel=1e-5)
+
+
+def test_cli_coldstart_needs_its_step_count(tmp_path):
+    assert_refused(run("coldstart", copy_cases(tmp_path, coldstart="coldstart_no_steps")),
+                   "missing column steps")
+
+
+def test_cli_coldstart_needs_whole_periods(tmp_path):
+    assert_refused(run("coldstart", copy_cases(tmp_path, coldstart="coldstart_stalled")),
+                   "2 whole cycles after the first 25, need 5")
+
+
+def test_cli_coldstart_missing_record(tmp_path):
+    assert_refused(run("coldstart", tmp_path), "coldstart.dat: no such file")
+
+
 def test_cli_steady_dir_option(tmp_path):
     copy_cases(tmp_path, steady="steady")
     result = run("steady", tmp_path / "elsewhere", "--dir", str(tmp_path), "--settle", "16")
@@ -412,6 +439,35 @@ def test_cli_rejects_too_few_pdown_cycles(tmp_path):
     result = run("pdown", copy_cases(tmp_path, pdown="pdown"), "--cycles", "40")
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+def steps_of(count):
+    def change(rows):
+        column = rows[0].index("steps")
+        return [rows[0]] + [row[:column] + [str(count)] + row[column + 1:] for row in rows[1:]]
+    return change
+
+
+def rows_dropped(rows):
+    return rows[:50] + rows[60:]
+
+
+@pytest.mark.parametrize("change, message", [
+    (steps_of(95), "steps column says 95, the record holds 152 rows"),
+    (steps_of(152.5), "steps column says 152.5"),
+    (rows_dropped, "steps column says 152, the record holds 142 rows"),
+    (text_in("iout", row=20), "not a number"),
+    (dropped("iring"), "missing column iring"),
+    (cut_short(row=20), "7 values under 8 names"),
+])
+def test_cli_coldstart_rejects_garbled_record(tmp_path, change, message):
+    rewrite(copy_cases(tmp_path, coldstart="coldstart") / "coldstart.dat", change)
+    assert_refused(run("coldstart", tmp_path), message)
+
+
+def test_step_count_must_be_one_value():
+    with pytest.raises(MeasureError, match="not one value"):
+        measure.step_count(np.array([3.0, 3.0, 4.0]))
 
 
 # RUNT PULSES

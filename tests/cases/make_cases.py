@@ -205,6 +205,47 @@ def cold_rise_case(hiccup=False, ready=True):
     return signals, 2 * ms + 600_000
 
 
+# COLD START (ring period 40 us, rising edges cross half of CS_CK at 5.01 us + k x 40 us)
+RING_PERIOD = 40_000
+RING_START = 5_000
+RING_EDGES = 36             # 25 settling periods, then 10 whole periods and a part period
+RING_SETTLE = 25
+
+
+def ring_edge(k):
+    return RING_START + k * RING_PERIOD + GATE_RAMP // 2
+
+
+def cold_levels(before, inside, after, swing, edges=RING_EDGES):
+    """Held before the window from ring edge RING_SETTLE to the last edge, inside it and after it.
+
+    The window's first period is raised and its second lowered by swing; steps ramp outside it.
+    """
+    first, last = ring_edge(RING_SETTLE), ring_edge(edges - 1)
+    times = [0, first - 10, first, first + RING_PERIOD - 5, first + RING_PERIOD + 5,
+             first + 2 * RING_PERIOD - 5, first + 2 * RING_PERIOD + 5, last, last + 10]
+    values = [before, before, inside + swing, inside + swing, inside - swing, inside - swing,
+              inside, inside, after]
+    return times, values
+
+
+def coldstart_case(edges=RING_EDGES):
+    """The cold start into a held VOUT: after 25 ring periods, 10 whole periods at 25 kHz with
+    iout 30 nA, ipv 300 nA, of it ring 2 nA and plate drivers 250 nA; the record ends part way
+    through the next period. The ring stops after `edges` rising edges."""
+    end = ring_edge(RING_EDGES - 1) + 3 * RING_PERIOD // 4
+    signals = {
+        "cs_ck": ring(RING_START, RING_START + edges * RING_PERIOD, RING_PERIOD, high=0.35),
+        "vpv": constant(0.35),
+        "ipv": scaled(cold_levels(500, 300, 900, 40), NA),
+        "iring": scaled(cold_levels(10, 2, 5, 1), NA),
+        "idrive": scaled(cold_levels(400, 250, 100, 30), NA),
+        "iout": scaled(cold_levels(5, 30, 60, 8), NA),
+        "steps": None,
+    }
+    return signals, end
+
+
 # VOUT RAMP (0 -> 0.9 V at 20 mV/ms, to 1.4 V and down to 0.8 V at 0.5 mV/ms)
 RAMP = ([0, 45_000_000, 1_045_000_000, 2_245_000_000], [0.0, 0.9, 1.4, 0.8])
 EDGE = 0.0005               # V of VOUT on each side of a VOUT_OK edge
@@ -265,6 +306,7 @@ GAP_OVERLAP = (             # gl_b falls 6 ns after p3 rises
 STEADY_NAMES = "clk vsrc vpv ipv iout iclk vout vck p3 gh_a gl_a gh_b gl_b cs_ck"
 GAP_NAMES = "p3 gh_a gl_a gh_b gl_b vck"
 VOK_NAMES = "vout vok stop vidle idet"
+COLDSTART_NAMES = "cs_ck vpv ipv iring idrive iout steps"
 
 CASES = {
     "steady": (steady_case(iout=0.8, ipv=5.0), STEADY_NAMES),
@@ -288,6 +330,9 @@ CASES = {
     "vok_false_high": (vok_case(1.12, 1.04, blips=[2_240_000_000], stop_blips=[20_000_000, 30_000_000]),
                        VOK_NAMES),
     "vok_never": (vok_case(None, None), VOK_NAMES),
+    "coldstart": (coldstart_case(), COLDSTART_NAMES),
+    "coldstart_no_steps": (coldstart_case(), COLDSTART_NAMES.replace(" steps", "")),
+    "coldstart_stalled": (coldstart_case(edges=RING_SETTLE + 3), COLDSTART_NAMES),
 }
 
 
@@ -295,8 +340,11 @@ CASES = {
 
 def write_table(path, signals, end, names):
     names = names.split()
-    grid = sorted({t for name in names for t in signals[name][0] if 0 < t < end} | {0, end})
-    columns = [np.interp(grid, *signals[name]) for name in names]
+    grid = sorted({t for name in names if signals[name] for t in signals[name][0] if 0 < t < end}
+                  | {0, end})
+    # A signal of None is the step count that ngspice writes beside its record: the row count.
+    columns = [np.interp(grid, *signals[name]) if signals[name] else np.full(len(grid), len(grid))
+               for name in names]
     lines = [" ".join(["time"] + names)]
     for k, t in enumerate(grid):
         lines.append(" ".join([f"{t * 1e-9:.12g}"] + [f"{column[k]:.9g}" for column in columns]))

@@ -1,0 +1,75 @@
+emmer-lift coldstart: the cold start alone into VOUT held at {vout}, whole macro asleep, VPV {vdd} through 1 kohm
+.include blocks/emmer_lift.spice
+
+* PHOTODIODE AND HELD STORAGE RAIL
+VSOURCE source 0 {vdd}
+RSOURCE source vpv 1k
+VRAIL rail 0 {vout}
+VMETER_VOUT rail vout_pin 0
+VMETER_VDDA rail vdda_pin 0
+VMETER_VDDD rail vddd_pin 0
+
+* ASLEEP
+VCLK clk 0 0
+VEN en 0 0
+VRESET reset_n 0 0
+VREUSE reuse_en 0 0
+
+XDUT vpv vout_pin vdda_pin vddd_pin 0 clk en reset_n reuse_en ready vout_ok emmer_lift
+
+* CHIP INPUT ON VOUT_OK
+CVOUT_OK vout_ok 0 10f
+
+* The detector's divider starts split as it rests on a held VOUT, as in the other benches; the
+* cold start's own nodes start discharged.
+.ic v(xdut.xdetect.t1)={1*vout/13} v(xdut.xdetect.t2)={2*vout/13} v(xdut.xdetect.t3)={3*vout/13} v(xdut.xdetect.t4)={4*vout/13}
++ v(xdut.xdetect.t5)={5*vout/13} v(xdut.xdetect.t6)={6*vout/13} v(xdut.xdetect.t7)={7*vout/13} v(xdut.xdetect.t8)={8*vout/13}
++ v(xdut.xdetect.t9)={9*vout/13} v(xdut.xdetect.t10)={10*vout/13} v(xdut.xdetect.t11)={11*vout/13} v(xdut.xdetect.t12)={12*vout/13}
+
+.save v(vpv) v(xdut.cs_ck) i(vsource) i(vmeter_vout) i(vmeter_vdda) i(vmeter_vddd)
++ i(v.xdut.xosc.vmeter_ring) i(v.xdut.xcspump.vmeter_drive)
+
+* PERIOD COUNT
+* The ring's frequency spans decades over the corners and VPV, so the run never stops at a fixed
+* time. CS_CK periods are counted edge by edge: three while VPV comes up, then ten whose length
+* sets the rest of the run, 32 periods more. The measure skips 25 periods while the pump fills
+* from empty (its net current settles within about 20 at every corner) and averages over the rest. Counting every edge would cost a pause each. The tran
+* stop time only bounds a ring that never starts, which leaves too few periods for the measure.
+* CS_CK swings over VPV; its edges are counted at half of it.
+.csparam level={vdd/2}
+
+.control
+let counted = 0
+let first = 0
+stop when v(xdut.cs_ck) > $&level
+tran 10n 20m 0 2u uic
+while counted < 13
+  if counted = 3
+    let first = time[length(time) - 1]
+  end
+  delete all
+  stop when v(xdut.cs_ck) < $&level
+  resume
+  delete all
+  stop when v(xdut.cs_ck) > $&level
+  resume
+  let counted = counted + 1
+end
+let stop_at = time[length(time) - 1] + 3.2 * (time[length(time) - 1] - first)
+delete all
+stop when time > $&stop_at
+resume
+delete all
+
+set wr_singlescale
+set wr_vecnames
+let steps = length(time) + 0 * time
+let cs_ck = v(xdut.cs_ck)
+let vpv = v(vpv)
+let ipv = -i(vsource)
+let iring = i(v.xdut.xosc.vmeter_ring)
+let idrive = i(v.xdut.xcspump.vmeter_drive)
+let iout = -(i(vmeter_vout) + i(vmeter_vdda) + i(vmeter_vddd))
+wrdata coldstart.dat cs_ck vpv ipv iring idrive iout steps
+.endc
+.end

@@ -1,0 +1,52 @@
+.subckt cs_osc VPV STOP CS_CK CS_CKB VSS
+
+* RING SUPPLY METER
+* A 0 V source that only meters the ring's VPV current for the coldstart bench; a short in layout.
+VMETER_RING VPV VPR 0
+
+* HEADER
+* STOP sits at VOUT levels, 0.9 V and more above VPV once it rises, so this PMOS is reverse-biased
+* off and every pull-up below floats: the stopped ring draws only leakage and no crowbar current.
+XMH VR STOP VPR VPR sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* PULL-UP BIAS
+* The pull-ups are mirrored from a long nfet_01v8 at VGS = VPV, so both edges of the ring follow
+* the same kind of device over the corners. Long devices stay single: in a series stack the kit's
+* capacitance model drives the inner nodes above the supply after a step of VPV.
+XMBD BP BP VR VPR sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42     ; mirror input at the pull-ups' length, so the mirror tracks them
+XMBR BP VPR VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=20 ad=0.189 as=0.189 pd=1.88 ps=1.88      ; W 0.42..0.55 at L 20 fails the model check at ss
+XMBC VSS BP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; holds BP below its level at power-up, so the ring starts at once
+
+* STAGE 1
+XMPS1 U1 BP VR VPR sky130_fd_pr__pfet_01v8_lvt w=3.5 l=2 ad=1.015 as=1.015 pd=7.58 ps=7.58   ; pull-up starved from the mirror, W 3.5 so rises match the starved falls
+XMP1 CS_CK N3 U1 VPR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   ; off below the pull-up current at ff_hot, unlike pfet_01v8_lvt
+XMN1 CS_CK N3 D1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum switch: the starving device below sets the current
+XMNS1 D1 VPR VSS VSS sky130_fd_pr__nfet_01v8 w=3.6 l=20 ad=1.044 as=1.044 pd=7.78 ps=7.78    ; 26 kHz at ss_cold and 0.35 V, 2.5 MHz at ff_hot and 0.45 V
+
+* STAGE 2
+XMPS2 U2 BP VR VPR sky130_fd_pr__pfet_01v8_lvt w=3.5 l=2 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMP2 N2 CS_CK U2 VPR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMN2 N2 CS_CK D2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMNS2 D2 VPR VSS VSS sky130_fd_pr__nfet_01v8 w=3.6 l=20 ad=1.044 as=1.044 pd=7.78 ps=7.78
+
+* STAGE 3
+XMPS3 U3 BP VR VPR sky130_fd_pr__pfet_01v8_lvt w=3.5 l=2 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMP3 N3 N2 U3 VPR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMN3 N3 N2 D3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMNS3 D3 VPR VSS VSS sky130_fd_pr__nfet_01v8 w=3.6 l=20 ad=1.044 as=1.044 pd=7.78 ps=7.78
+
+* ANTIPHASE OUTPUT
+* One minimum inverter: its crowbar on the ring's slow edge is the price of a true complement.
+XMOP CS_CKB CS_CK VR VPR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMON CS_CKB CS_CK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* STOP PULL-DOWNS
+* Both outputs low is the stop code that cs_pump reads.
+XMHK CS_CK STOP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMHB CS_CKB STOP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* ESTIMATED WIRE LOADS (removed once the oscillator is drawn)
+CWCK CS_CK VSS 1f
+CWCKB CS_CKB VSS 1f
+
+.ends

@@ -10,7 +10,15 @@ are static and gated from the neighbouring stage. A third non-overlapping phase,
 two bottom-plate groups before each transition (charge reuse). Tapered drivers take the bottom
 plates' charge from the photodiode node, a three-phase non-overlap generator runs from VOUT, and
 isolation switches cut the output and the clock rail in sleep. A SystemVerilog sequencer gates
-the clock on EN and raises READY after a counted wake-up.
+the clock on EN and raises READY after a counted wake-up; it starts the clock first and closes the
+output's isolation switch (ISO_ON) a counted number of cycles later, so that the wake-up draws
+little from the storage.
+
+A cold start lets the macro start from an empty storage on VPV alone: a current-starved ring
+oscillator on VPV (cs_osc) clocks a chain of latched doubler stages (cs_pump) straight into VOUT.
+A detector on VOUT (vout_detect) raises VOUT_OK, the chip's power-good, once VOUT has passed its
+rising threshold, and stops the cold start; PON stops it too, so the cold start never runs beside
+the main pump.
 
 ```
                                                     VPV (0.35..0.45 V through 1 kohm)
@@ -24,8 +32,20 @@ READY <---|          |       +-----------+   +------------------------->  | reus
                | PON                                                            | VCORE
                |             +-----------------------------------+              |
                +------------>|            iso_switch             |<-------------+
-                             | VDDA -> VCK header, VCORE -> VOUT |------------------------> VOUT
-                             +-----------------------------------+
+               | ISO_ON      | VDDA -> VCK header, VCORE -> VOUT |--------------+---------> VOUT
+               +------------>+-----------------------------------+              |
+                                                                                |
+          VPV --+-------------------------------+                               |
+                |                               |                               |
+          +-----------+  CS_CK, CS_CKB    +-----------+                         |
+          |  cs_osc   |------------------>|  cs_pump  |-------------------------+
+          |  on VPV   |                   | 4 latched |                         |
+          +-----------+                   |  stages   |                         |
+                ^ STOP = VOUT_OK or PON   +-----------+                         |
+                |                 +-------------+                               |
+                +-----------------| vout_detect |<------------------------------+
+                      PON ------->|   on VOUT   |-------------------------------------> VOUT_OK
+                                  +-------------+
 ```
 
 ## Results
@@ -114,9 +134,10 @@ CI (`.ci/run`) installs what it uses and runs `make test`. Its wall time on this
 | VSS | 0 V | ground |
 | CLK | VDDD levels | free-running 200 kHz chip clock, 5 ns edges |
 | EN | VDDD levels, asynchronous | wake request |
-| RESET_N | VDDD levels, active low | power-on reset: clears the sequencer, with PON, CKG and READY low |
+| RESET_N | VDDD levels, active low | power-on reset: clears the sequencer, with PON, ISO_ON, CKG and READY low; the chip holds it low while VOUT_OK is low |
 | REUSE_EN | VDDA levels, static | 1: charge reuse on; 0: clk3 held low, with the same gaps (the comparison mode) |
 | READY | VDDD levels | high after the counted wake-up |
+| VOUT_OK | VOUT levels, output | high once VOUT has passed the rising threshold, low below the falling one; the chip's power-good: it releases RESET_N, starts CLK and raises EN from it |
 
 Conditions: 0 to 70 C, a 200 kHz clock with 5 ns edges, no trim.
 

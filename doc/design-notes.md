@@ -241,3 +241,66 @@ before a clock edge at ss_cold, 1.6 V.
 also at reltol 1e-5 or a 0.2 ns step. The wakeup bench was rerun at those settings to see if it
 shared the fault (`signoff sim ... wakeup --corner tt,ss_cold` on a scratch copy): 9 and 16 cycles
 and READY 23.5 cycles after EN, the same as at the project's settings, so it keeps them.
+
+## The VOUT detector
+
+The entries below come from scratch runs of the vok bench (benches/vok.sp, on the schematic, the
+detector with the whole macro asleep beside it) and of the detector alone while it was sized;
+the scratch decks are not kept. The final figures are in the README's results table.
+
+**Thresholds moved by ngspice's gmin.** *What failed:* at ss_cold the thresholds moved by up to
+36 mV between runs that differed only in gmin. *Cause:* the divider runs on picoamperes there,
+and the default gmin of 1e-12 S across each junction passes as much. *Fix:* the vok deck sets
+gmin 1e-15 S.
+
+**Comparator output pulled high at low VOUT.** *What failed:* with an lvt mirror the comparator's
+output sat high at low VOUT. *Cause:* at low VOUT the lvt mirror's leakage, not the pair, set the
+output. *Fix:* a pfet_01v8 mirror, W 2 um, L 8 um.
+
+**VOUT_OK high at 0.3 to 0.6 V.** *What failed:* on the ramp from 0 V, VOUT_OK came up high
+between 0.3 and 0.6 V (vok_false_high above 0), which would stop the cold start where the main
+pump cannot run (DR19). *Cause:* with every device in weak inversion, each stage of the output
+chain rested wherever its leakage balance put it. *Fix:* every stage is skewed towards its
+resting rail by device flavour, so that below the comparator's working range each output leaks
+to the level that keeps VOUT_OK low.
+
+**Threshold difference that followed the current.** *What failed:* with the pair at L 4 um the
+balance moved by about 11 mV a decade of tail current, and the tail current spans decades over
+the corners. *Cause:* at long L the two flavours' subthreshold slopes differ. *Fix:* the pair is
+at L 1 um, where the threshold difference moves under 1 mV over five decades and 0..70 C.
+
+**Threshold jumps in DC sweeps.** *What failed:* DC sweeps of VOUT jumped between the two states
+near each threshold. *Cause:* the hysteresis makes two operating points; the DC solver picks
+either. *Fix:* every reading comes from a transient ramp.
+
+**Hysteresis lost to DIBL.** *What failed:* the hysteresis collapsed. *Cause:* the balance of the
+pair moved with the comparator output by about 16 mV per volt of drain voltage. *Fix:* cascodes
+from tap 6 hold both drains at one level.
+
+**Early flip at ff_hot.** *What failed:* the detector flipped early at ff_hot on the slow ramp.
+*Cause:* trapezoidal integration rang between alternate points on the ramp's long steps.
+*Fix:* the vok deck integrates with Gear.
+
+**Crowbar near the threshold.** *What failed:* near the threshold the output chain drew up to
+71 nA from VOUT at ff_hot. *Cause:* the output stages sat in their switching region while the
+comparator moved slowly. *Fix:* current limiters in the output chain, gated from the second tap.
+
+**Repeated time stamps.** *What failed:* the vok record had repeated time stamps at the ramp's
+corners. *Cause:* wrdata writes ten digits by default. *Fix:* the deck writes fifteen.
+
+**Mismatch multiplied by the divider.** *What failed:* with one device a side, 8 mismatch samples
+at tt put the rising threshold anywhere from 0.76 V to above 1.4 V. *Cause:* the pair's offset
+is multiplied by 13 through the divider. *Fix:* sixteen W 1 um devices a side (and the cascodes
+to match), each with its own mismatch draw; the larger gates slowed the response at ss_cold to
+about 15 ms, and the vok ramp was halved to suit. Eight samples of the block alone then gave
+1.096 to 1.213 V; no mismatch run of the whole macro was made.
+
+**Corners spread by a wide pair.** *What failed:* a single W 2 um pair moved the thresholds apart
+over the corners. *Cause:* the threshold difference was characterised at W 1 um, and the two
+flavours' narrow-width effects differ. *Fix:* W 1 um devices in parallel.
+
+**Sleep current while the divider charged.** *What failed:* the pdown bench read 11.8 nA at
+ff_hot with the detector in the macro. *Cause:* the divider's 1.8 pF started from 0 V and charged
+on picoamperes for longer than the record. *Fix:* the fixture starts the divider's taps at their
+resting split of the held VOUT (benches/fixture.inc); pdown then read 0.198, 0.716 and 1.345 nA
+at tt, ss_cold and ff_hot (`signoff sim signoff/emmer_lift.toml pdown`, detector branch).

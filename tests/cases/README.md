@@ -31,3 +31,12 @@ trapezoid means are exact. The clock period is 5 us, its first rising edge at 3 
 Each steady-type record is different before its window, in its first two window cycles (raised
 then lowered by the same amount) and in the part cycle after its last edge, so a window taken
 from the wrong edges or the wrong count gives another mean.
+
+The cold-start records run the ring at 25 kHz (period 40 us, 0.35 V high) with its rising edges
+at 5.01 us + k x 40 us, and carry the step count in a column as the bench writes it.
+
+| file | known answer |
+| --- | --- |
+| coldstart.dat | after 25 ring periods, 10 whole periods: iout 30 nA, ipv 300 nA, ring 2 nA, plate drivers 250 nA, 25 kHz, steps 152 (the row count) |
+| coldstart_no_steps.dat | as coldstart.dat without the steps column: refused |
+| coldstart_stalled.dat | the ring stops after 28 rising edges, 2 whole periods after the 25 skipped: refused |
