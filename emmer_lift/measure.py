@@ -10,6 +10,7 @@ STEADY_COLUMNS = ("clk", "vsrc", "vpv", "ipv", "iout", "iclk", "vout", "vck",
                   "p3", "gh_a", "gl_a", "gh_b", "gl_b", "cs_ck")
 REUSE_COLUMNS = ("clk", "ipv", "iout")
 WAKE_COLUMNS = ("clk", "en", "iout", "ready")
+ISOLATION_COLUMNS = ("vcore", "vout", "iso_on")
 PDOWN_COLUMNS = ("clk", "ivout", "iseq", "vck")
 CORE_COLUMNS = ("clk", "ipv", "iout")
 RUNT_COLUMNS = ("clk", "ckg")
@@ -235,19 +236,52 @@ def wake_edges(time, clock, enable):
     return edges[edges >= rises[0]]
 
 
-def ready_cycles(time, clock, enable, ready):
-    """Clock periods from EN's rising crossing to READY's, each through half its maximum."""
+def enable_rise(time, enable):
+    """EN's first rising crossing through half its maximum."""
     rises = rising_crossings(time, enable, enable.max() / 2)
     if len(rises) == 0:
         raise MeasureError("EN never rises")
-    flags = rising_crossings(time, ready, ready.max() / 2)
-    flags = flags[flags > rises[0]]
+    return rises[0]
+
+
+def flag_rise(time, enable, flag, name):
+    """The first rising crossing of a flag through half its maximum after EN's."""
+    start = enable_rise(time, enable)
+    flags = rising_crossings(time, flag, flag.max() / 2)
+    flags = flags[flags > start]
     if len(flags) == 0:
-        raise MeasureError("READY never rises after EN")
+        raise MeasureError(f"{name} never rises after EN")
+    return flags[0]
+
+
+def flag_cycles(time, clock, enable, flag, name):
+    """Clock periods from EN's rising crossing to the flag's, each through half its maximum."""
+    start = enable_rise(time, enable)
+    rise = flag_rise(time, enable, flag, name)
     edges = clock_edges(time, clock)
     if len(edges) < 2:
         raise MeasureError("fewer than two clock edges")
-    return (flags[0] - rises[0]) / np.mean(np.diff(edges))
+    return (rise - start) / np.mean(np.diff(edges))
+
+
+def ready_cycles(time, clock, enable, ready):
+    return flag_cycles(time, clock, enable, ready, "READY")
+
+
+def wake_charge(time, enable, current):
+    """Charge drawn from VOUT after EN's rising crossing: the most negative running integral of
+    the net current into VOUT, as a magnitude, and 0 where it never goes negative."""
+    start = enable_rise(time, enable)
+    running = cumulative(*crop(time, current, start, time[-1]))
+    return max(0.0, -running.min())
+
+
+def isolation_margins(time, enable, iso_on, vcore, vout):
+    """Largest VCORE - VOUT from EN's rising crossing to ISO_ON's, and VCORE - VOUT at ISO_ON's."""
+    start = enable_rise(time, enable)
+    stop = flag_rise(time, enable, iso_on, "ISO_ON")
+    window_time, over = crop(time, vcore - vout, start, stop)
+    return over.max(), over[-1]
 
 
 def settle_cycle(currents, reference, hold=5, fraction=0.9):
@@ -358,16 +392,21 @@ def wakeup(directory, settle=15, min_cycles=5, hold=5):
         reference = window_mean(table["time"], table["iout"], edges, settle, min_cycles)
 
     path = directory / "wake.dat"
-    table = load_table(path, WAKE_COLUMNS)
+    table = load_table(path, WAKE_COLUMNS + ISOLATION_COLUMNS)
     with _about(path):
         time = table["time"]
         edges = wake_edges(time, table["clk"], table["en"])
         cycles = settle_cycle(cycle_means(time, table["iout"], edges), reference, hold)
         final = mean_between(time, table["iout"], *last_cycles(edges, FINAL_CYCLES))
         ready = ready_cycles(time, table["clk"], table["en"], table["ready"])
+        charge = wake_charge(time, table["en"], table["iout"])
+        isolation = flag_cycles(time, table["clk"], table["en"], table["iso_on"], "ISO_ON")
+        over_max, over_at_iso = isolation_margins(time, table["en"], table["iso_on"], table["vcore"],
+                                                  table["vout"])
 
     return {"cycles": cycles, "iref_ua": reference * 1e6, "ifinal_ua": final * 1e6,
-            "ready_cycles": ready}
+            "ready_cycles": ready, "iso_cycles": isolation, "wake_charge_pc": charge * 1e12,
+            "vcore_over_vout_max_v": over_max, "vcore_over_vout_at_iso_v": over_at_iso}
 
 
 def pdown(directory, cycles=10):

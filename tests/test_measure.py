@@ -199,6 +199,54 @@ def test_wake_windows_start_after_enable():
     assert measure.settle_cycle(currents, 1e-6) == 9
 
 
+# WAKE CHARGE AND ISOLATION
+
+def test_wake_charge_takes_deepest_dip():
+    table = case("wake_two_dips")
+    charge = measure.wake_charge(table["time"], table["en"], table["iout"])
+    # -10 pC at the first positive cycle, -20 pC at the deeper dip that follows it
+    assert charge * 1e12 == pytest.approx(20.0, abs=0.02)
+
+
+@pytest.mark.parametrize("windows_ua, expected_pc", [
+    ([-2.0, 1.0, -1.0, 3.0], 10.0),      # deeper dip first
+    ([-1.0, 1.0, -2.0, 3.0], 10.0),      # deeper dip second
+    ([1.0, -0.5, 2.0, -1.0], 0.0),       # never below zero
+    ([0.0, 0.0, 0.0, 0.0], 0.0),
+])
+def test_wake_charge_either_order(windows_ua, expected_pc):
+    time = np.linspace(0, 25e-6, 2501)
+    enable = (time >= 2.5e-6) * 1.1
+    current = np.zeros_like(time)
+    for index, level in enumerate(windows_ua):
+        current[(time >= 5e-6 * (index + 1)) & (time < 5e-6 * (index + 2))] = level * 1e-6
+    # a dip before EN counts for nothing
+    current[time < 2e-6] = -5e-6
+    charge = measure.wake_charge(time, enable, current)
+    assert charge * 1e12 == pytest.approx(expected_pc, abs=0.1)
+    assert charge >= 0
+
+
+def test_wake_charge_nothing_drawn():
+    table = case("wake_no_draw")
+    assert measure.wake_charge(table["time"], table["en"], table["iout"]) == 0
+
+
+def test_isolation_margins_between_enable_and_iso_on():
+    table = case("wake")
+    over_max, over_at_iso = measure.isolation_margins(table["time"], table["en"], table["iso_on"],
+                                                      table["vcore"], table["vout"])
+    # VCORE is 0.4 V over VOUT before EN and 0.5 V over it after ISO_ON
+    assert over_max == pytest.approx(0.25, abs=1e-6)
+    assert over_at_iso == pytest.approx(0.10, abs=1e-6)
+
+
+def test_isolation_needs_iso_on():
+    table = case("wake_no_isolation")
+    with pytest.raises(MeasureError, match="ISO_ON never rises after EN"):
+        measure.isolation_margins(table["time"], table["en"], table["iso_on"], table["vcore"], table["vout"])
+
+
 @pytest.mark.parametrize("name, expected_ns", [
     ("gap_rise", 24.0),             # after a gate falls, in half A
     ("gap_fall", 14.0),             # before a gate rises, in half B
@@ -296,8 +344,17 @@ def test_cli_reuse_loss_is_negative(tmp_path):
 
 def test_cli_wakeup(tmp_path):
     result = run("wakeup", copy_cases(tmp_path, wake_ref="wake_ref", wake="wake"))
-    assert figures(result) == pytest.approx(
-        {"cycles": 9, "iref_ua": 1.0, "ifinal_ua": 0.98, "ready_cycles": 14.0}, rel=1e-5)
+    found = figures(result)
+    # the clock ripple alone draws 8 fC between EN and the next clock edge
+    assert found.pop("wake_charge_pc") == pytest.approx(0.00816, abs=1e-4)
+    assert found == pytest.approx(
+        {"cycles": 9, "iref_ua": 1.0, "ifinal_ua": 0.98, "ready_cycles": 14.0, "iso_cycles": 9.8,
+         "vcore_over_vout_max_v": 0.25, "vcore_over_vout_at_iso_v": 0.1}, rel=1e-5)
+
+
+def test_cli_wakeup_charge(tmp_path):
+    result = run("wakeup", copy_cases(tmp_path, wake_ref="wake_ref", wake="wake_two_dips"))
+    assert figures(result)["wake_charge_pc"] == pytest.approx(20.0, abs=0.02)
 
 
 def test_cli_pdown(tmp_path):
@@ -394,6 +451,18 @@ def test_cli_rejects_missing_file(tmp_path):
 def test_cli_rejects_ready_that_never_rises(tmp_path):
     result = run("wakeup", copy_cases(tmp_path, wake_ref="wake_ref", wake="wake_not_ready"))
     assert_refused(result, "READY never rises")
+
+
+def test_cli_rejects_iso_on_that_never_rises(tmp_path):
+    result = run("wakeup", copy_cases(tmp_path, wake_ref="wake_ref", wake="wake_no_isolation"))
+    assert_refused(result, "ISO_ON never rises after EN")
+
+
+@pytest.mark.parametrize("name", ["vcore", "vout", "iso_on", "iout", "en"])
+def test_cli_wakeup_rejects_missing_column(tmp_path, name):
+    rewrite(copy_cases(tmp_path, wake_ref="wake_ref", wake="wake") / "wake.dat", dropped(name))
+    result = run("wakeup", tmp_path)
+    assert_refused(result, f"missing column {name}")
 
 
 def test_cli_rejects_current_that_never_settles(tmp_path):

@@ -156,8 +156,12 @@ def gap_case(half_a, half_b, count=4):
     return signals, edge(count - 1, 2000)
 
 
-def wake_case(windows, count=24, enable_cycle=2, ready_cycle=16):
-    """iout (uA) per window after EN, window 0 starting at the first clock edge after EN."""
+def wake_case(windows, count=24, enable_cycle=2, ready_cycle=16, iso_cycle=12, iso_rises=True, ripple_ua=0.02):
+    """iout (uA) per window after EN, window 0 starting at the first clock edge after EN.
+
+    VCORE sits high before EN, peaks 0.25 V over VOUT two cycles before ISO_ON rises, is 0.10 V
+    over it as ISO_ON rises and 0.50 V over it later.
+    """
     start = enable_cycle + 1
     last = count - 1
     levels = [0.0] * (start + 1) + list(windows) + [0.5]
@@ -166,7 +170,13 @@ def wake_case(windows, count=24, enable_cycle=2, ready_cycle=16):
         "clk": clock(count),
         "en": pulses([(edge(enable_cycle, 1000), edge(count + 1))], VDD),
         "ready": pulses([(edge(ready_cycle, 1000), edge(count + 1))], VDD) if ready_cycle else constant(0.0),
-        "iout": scaled(added(stepped(levels, last - 5, last), ripple(count, 0.02)), UA),
+        "iout": scaled(added(stepped(levels, last - 5, last), ripple(count, ripple_ua)), UA),
+        "vout": constant(WAKE_VOUT),
+        "vcore": ([edge(-1), edge(enable_cycle), edge(enable_cycle, 500), edge(iso_cycle - 2), edge(iso_cycle),
+                   edge(iso_cycle, 100), edge(iso_cycle + 2)],
+                  [WAKE_VOUT + 0.4, WAKE_VOUT + 0.4, 0.0, WAKE_VOUT + 0.25, WAKE_VOUT + 0.1,
+                   WAKE_VOUT + 0.1, WAKE_VOUT + 0.5]),
+        "iso_on": pulses([(edge(iso_cycle), edge(count + 1))], VDD) if iso_rises else constant(0.0),
     }
     return signals, edge(last, 2000)
 
@@ -246,8 +256,11 @@ def vok_case(rise_v, fall_v, blips=(), stop_blips=(), idle_na=1.5):
 
 
 # wake-up windows (uA against a 1.0 uA reference)
+WAKE_VOUT = 1.10
 SETTLING = [0.0, 0.05, 0.3, 0.6, 0.85, 0.93, 0.96, 0.87, 0.92, 0.95, 0.97] + [0.98] * 9
 NEVER = [0.0, 0.05, 0.3, 0.6, 0.85, 0.89, 0.88] + [0.89] * 13
+# running charge -10 pC after window 1, back to -8 pC, then down to -20 pC after window 6
+TWO_DIPS = [-1.0, -1.0, 0.4, -0.6, -0.6, -0.6, -0.6, 0.9, 0.95] + [0.98] * 11
 
 GAP_RISE = (                # 24 ns in half A, set by gl_b falling last
     {"out_gh": -10, "out_gl": 0, "p3_rise": 40, "p3_fall": 400, "in_gh": 460, "in_gl": 470},
@@ -263,6 +276,7 @@ GAP_OVERLAP = (             # gl_b falls 6 ns after p3 rises
 )
 
 STEADY_NAMES = "clk vsrc vpv ipv iout iclk vout vck p3 gh_a gl_a gh_b gl_b cs_ck"
+WAKE_NAMES = "clk en iout ready vcore vout iso_on"
 GAP_NAMES = "p3 gh_a gl_a gh_b gl_b vck"
 VOK_NAMES = "vout vok stop vidle idet"
 
@@ -273,9 +287,12 @@ CASES = {
     "reuse_off": (steady_case(iout=0.8, ipv=5.0), STEADY_NAMES),
     "wake_ref": (steady_case(iout=1.0, ipv=5.0), STEADY_NAMES),
     "core": (steady_case(iout=0.7, ipv=0.75), "clk ipv iout"),
-    "wake": (wake_case(SETTLING), "clk en iout ready"),
-    "wake_never": (wake_case(NEVER), "clk en iout ready"),
-    "wake_not_ready": (wake_case(SETTLING, ready_cycle=None), "clk en iout ready"),
+    "wake": (wake_case(SETTLING), WAKE_NAMES),
+    "wake_never": (wake_case(NEVER), WAKE_NAMES),
+    "wake_not_ready": (wake_case(SETTLING, ready_cycle=None), WAKE_NAMES),
+    "wake_two_dips": (wake_case(TWO_DIPS), WAKE_NAMES),
+    "wake_no_draw": (wake_case(SETTLING, ripple_ua=0.0), WAKE_NAMES),
+    "wake_no_isolation": (wake_case(SETTLING, iso_rises=False), WAKE_NAMES),
     "pdown": (pdown_case(), "clk ivout iseq vck"),
     "cold_rise": (cold_rise_case(), "vout vout_ok ready"),
     "cold_rise_hiccup": (cold_rise_case(hiccup=True), "vout vout_ok ready"),

@@ -18,6 +18,10 @@ trapezoid means are exact. The clock period is 5 us, its first rising edge at 3 
 | wake.dat | reaches 90 % at window 5, dips at window 7, settles at 9 cycles; last 5 cycles 0.98 uA; READY 14 cycles after EN |
 | wake_not_ready.dat | as wake.dat, READY never rises |
 | wake_never.dat | peaks at 89 % of the reference |
+| wake.dat (VCORE, ISO_ON) | ISO_ON 9.8 cycles after EN; VCORE 0.25 V at most over VOUT between EN and ISO_ON, 0.10 V over it as ISO_ON rises (0.4 V before EN, 0.5 V after ISO_ON) |
+| wake_two_dips.dat | running charge after EN -10 pC, back to -8 pC, then down to -20 pC: wake charge 20 pC |
+| wake_no_draw.dat | as wake.dat without the clock ripple: running charge never below zero, wake charge 0 |
+| wake_no_isolation.dat | as wake.dat, ISO_ON never rises |
 | pdown.dat | last 10 cycles: ivout 4 nA, iseq 1.5 nA, vck 0.012 V |
 | cold_rise.dat | VOUT_OK rises at 2.0 ms with VOUT 1.12 V, READY at 2.3 ms, no fall, VOUT 1.15 V at the end; VOUT_OK 40 mV above half of VOUT near 0.03 V is no rise |
 | cold_rise_hiccup.dat | as cold_rise.dat, VOUT_OK falls once at 2.1 ms and rises again |
