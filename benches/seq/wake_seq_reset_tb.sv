@@ -8,35 +8,36 @@ module wake_seq_reset_tb;
   localparam int IN_RESET = 0, RELEASED = 1;
 
   logic CLK = 1'b0, EN = 1'b0, RESET_N = 1'b1;
-  wire PON, CKG, READY;
+  wire PON, ISO_ON, CKG, READY;
 
-  wake_seq dut (.CLK, .EN, .RESET_N, .PON, .CKG, .READY);
+  wake_seq dut (.CLK, .EN, .RESET_N, .PON, .ISO_ON, .CKG, .READY);
 
   initial forever #(HIGH) CLK = ~CLK;
 
   // OUTPUTS SEEN UNKNOWN OR HIGH, BY PART OF THE TEST
 
-  wire [2:0] outputs = {PON, CKG, READY};
-  logic [2:0] unknown[2] = '{3'b000, 3'b000};
-  logic [2:0] high[2] = '{3'b000, 3'b000};
+  wire [3:0] outputs = {PON, ISO_ON, CKG, READY};
+  logic [3:0] unknown[2] = '{4'b0000, 4'b0000};
+  logic [3:0] high[2] = '{4'b0000, 4'b0000};
   int part = -1;
 
   always @(outputs or part)
     if (part >= 0)
-      for (int i = 0; i < 3; i++) begin
+      for (int i = 0; i < 4; i++) begin
         if (outputs[i] === 1'bx || outputs[i] === 1'bz) unknown[part][i] = 1'b1;
         if (outputs[i] === 1'b1) high[part][i] = 1'b1;
       end
 
-  function automatic int count(logic [2:0] seen);
-    return int'(seen[0]) + int'(seen[1]) + int'(seen[2]);
+  function automatic int count(logic [3:0] seen);
+    return int'(seen[0]) + int'(seen[1]) + int'(seen[2]) + int'(seen[3]);
   endfunction
 
-  function automatic string named(logic [2:0] seen);
+  function automatic string named(logic [3:0] seen);
     string text;
 
     text = "";
-    if (seen[2]) text = {text, " PON"};
+    if (seen[3]) text = {text, " PON"};
+    if (seen[2]) text = {text, " ISO_ON"};
     if (seen[1]) text = {text, " CKG"};
     if (seen[0]) text = {text, " READY"};
     if (text == "") text = " none";
@@ -46,7 +47,7 @@ module wake_seq_reset_tb;
   // Every flop and latch starts unknown; reset falls while CLK is high, EN low throughout
   initial begin
     #(HIGH + 500.0);
-    $display("before reset: PON %b CKG %b READY %b", PON, CKG, READY);
+    $display("before reset: PON %b ISO_ON %b CKG %b READY %b", PON, ISO_ON, CKG, READY);
     RESET_N = 1'b0;
     #(SETTLE);
     part = IN_RESET;

@@ -16,9 +16,9 @@ module wake_seq_tb;
   localparam int SHOWN_FAILURES = 20;
 
   logic CLK = 1'b0, EN = 1'b0, RESET_N = 1'b1;
-  wire PON, CKG, READY;
+  wire PON, ISO_ON, CKG, READY;
 
-  wake_seq dut (.CLK, .EN, .RESET_N, .PON, .CKG, .READY);
+  wake_seq dut (.CLK, .EN, .RESET_N, .PON, .ISO_ON, .CKG, .READY);
 
   initial forever #(HIGH) CLK = ~CLK;
 
@@ -115,8 +115,8 @@ module wake_seq_tb;
     candidate_count = offered_count;
   endtask
 
-  function automatic logic [2:0] outputs(state_t state);
-    return {state.power_on, state.ready, state.clock_pulse};
+  function automatic logic [3:0] outputs(state_t state);
+    return {state.power_on, state.isolation_on, state.ready, state.clock_pulse};
   endfunction
 
   function automatic string expected();
@@ -133,8 +133,9 @@ module wake_seq_tb;
   realtime reset_fall = -1.0e9, reset_rise = -1.0e9;
 
   task automatic check_asleep(string when);
-    if ({PON, CKG, READY} !== 3'b000)
-      fail($sformatf("%s: PON %b CKG %b READY %b, all must be low", when, PON, CKG, READY));
+    if ({PON, ISO_ON, CKG, READY} !== 4'b0000)
+      fail($sformatf("%s: PON %b ISO_ON %b CKG %b READY %b, all must be low", when, PON, ISO_ON, CKG,
+                     READY));
   endtask
 
   always @(negedge RESET_N) begin
@@ -184,18 +185,21 @@ module wake_seq_tb;
       check_asleep("reset");
       return;
     end
-    if ((^{PON, CKG, READY}) === 1'bx) begin
-      fail($sformatf("unknown output: PON %b CKG %b READY %b", PON, CKG, READY));
+    if ((^{PON, ISO_ON, CKG, READY}) === 1'bx) begin
+      fail($sformatf("unknown output: PON %b ISO_ON %b CKG %b READY %b", PON, ISO_ON, CKG, READY));
       return;
     end
+    if (ISO_ON && !PON) fail("ISO_ON high with PON low");
+    if (READY && !ISO_ON) fail("READY high with ISO_ON low");
 
     pulse = CKG && clock_pulse_rise > clock_rise - EXACT && clock_pulse_rise < clock_rise + EXACT;
     offered_count = 0;
     for (int i = 0; i < candidate_count; i++)
-      if (outputs(candidates[i]) == {PON, READY, pulse})
+      if (outputs(candidates[i]) == {PON, ISO_ON, READY, pulse})
         offer(candidates[i]);
     if (offered_count == 0)
-      fail($sformatf("PON, READY, CKG pulse %b, expected one of%s", {PON, READY, pulse}, expected()));
+      fail($sformatf("PON, ISO_ON, READY, CKG pulse %b, expected one of%s", {PON, ISO_ON, READY, pulse},
+                     expected()));
     else
       take_offered();
   endtask
@@ -227,15 +231,17 @@ module wake_seq_tb;
       end else if (RESET_N) fail($sformatf("CKG is %b", CKG));
     end
 
-  always @(PON or READY)
+  always @(PON or ISO_ON or READY)
     if (checking) begin
       if (just_reset()) ;
-      else if (!RESET_N) fail("PON or READY changes in reset");
-      else if (since_rise($realtime) > SETTLE) fail("PON or READY changes away from a rising edge of CLK");
+      else if (!RESET_N) fail("PON, ISO_ON or READY changes in reset");
+      else if (since_rise($realtime) > SETTLE)
+        fail("PON, ISO_ON or READY changes away from a rising edge of CLK");
     end
 
-  int ready_rises = 0;
+  int ready_rises = 0, isolation_rises = 0;
   always @(posedge READY) if (checking && READY === 1'b1) ready_rises++;
+  always @(posedge ISO_ON) if (checking && ISO_ON === 1'b1) isolation_rises++;
 
   // STIMULUS
 
@@ -395,8 +401,10 @@ module wake_seq_tb;
     wait_until(edge_time(k));
     if (ready_rises < full_wakes)
       fail($sformatf("READY rose %0d times in %0d whole wakes", ready_rises, full_wakes));
-    $display("checked %0d cycles, %0d whole wakes, READY rose %0d times, %0d edges %s", k, full_wakes,
-             ready_rises, either_side, "with EN or RESET_N on either side");
+    if (isolation_rises < ready_rises)
+      fail($sformatf("ISO_ON rose %0d times, READY %0d times", isolation_rises, ready_rises));
+    $display("checked %0d cycles, %0d whole wakes, ISO_ON rose %0d times, READY %0d times, %0d edges %s",
+             k, full_wakes, isolation_rises, ready_rises, either_side, "with EN or RESET_N on either side");
     $display("failures = %0d", failures);
     $finish;
   end

@@ -19,8 +19,8 @@ set_max_delay 50 -ignore_clock_latency -from [get_ports {EN RESET_N}]
 set_false_path -hold -from [get_ports {EN RESET_N}]
 
 # OUTPUTS
-# PON and READY leave a fifth of the period to the logic that takes them. CKG is a clock to the
+# PON, ISO_ON and READY leave a fifth of the period to the logic that takes them. CKG is a clock to the
 # phase generator and has no output delay.
 set_load 0.01 [all_outputs]
-set_output_delay -max 1000 -clock clock [get_ports {PON READY}]
-set_output_delay -min 0 -clock clock [get_ports {PON READY}]
+set_output_delay -max 1000 -clock clock [get_ports {PON ISO_ON READY}]
+set_output_delay -min 0 -clock clock [get_ports {PON ISO_ON READY}]
