@@ -17,4 +17,7 @@ let gh_a = v(xdut.xdrva.gh)
 let gl_a = v(xdut.xdrva.gl)
 let gh_b = v(xdut.xdrvb.gh)
 let gl_b = v(xdut.xdrvb.gl)
-wrdata $record clk en ready vsrc vpv ipv iout iclk ivout iseq vout vck p3 gh_a gl_a gh_b gl_b
+let vcore = v(xdut.vcore)
+let iso_on = v(xdut.iso_on)
+let cs_ck = v(xdut.cs_ck)
+wrdata $record clk en ready vsrc vpv ipv iout iclk ivout iseq vout vck p3 gh_a gl_a gh_b gl_b vcore iso_on cs_ck

@@ -38,18 +38,16 @@ VEN en_source 0 pwl(0 0
 + {first+7*block+phase7} 0 {first+7*block+phase7+edge} {vout}
 + {first+7*block+awake+phase2} {vout} {first+7*block+awake+phase2+edge} 0)
 
-XSEQ clk en reset_n pon ckg ready vddd 0 wake_seq
+XSEQ clk en reset_n pon iso_on ckg ready vddd 0 wake_seq
 
-* CLOCK PATH AS LOAD
-* CKG drives the generator, whose phases drive both plate drivers. Each plate carries the core's
-* three pump caps and its parasitic.
-XISO vcore vddd vddd vck pon 0 iso_switch
-RCORE vcore vddd 1g
+* CLOCK PATH AND CORE AS LOAD
+* CKG drives the generator, whose phases drive both plate drivers into the core, and VCORE reaches
+* VDDD through the isolation switch as in the macro.
+XISO vcore vddd vddd vck pon iso_on 0 iso_switch
 XPHASE ckg vddd p1 p2 p3 vck 0 phase_gen
 XDRVA p1 p2 bpa vpv vck 0 bp_driver
 XDRVB p2 p1 bpb vpv vck 0 bp_driver
-CPLATEA bpa 0 55p
-CPLATEB bpb 0 55p
+XCORE vpv bpa bpb p3 vcore 0 dickson_core
 
 * Tight truncation tolerance and gear integration. At the default trtol of 7 the steps taken on
 * the clock's ramps let kit flops flip while their own clock was steady, so PON rose a cycle early.

@@ -1,10 +1,10 @@
-.subckt iso_switch VCORE VOUT VDDA VCK PON VSS
+.subckt iso_switch VCORE VOUT VDDA VCK PON ISO_ON VSS
 
 * GATE DRIVERS
 * Both run from VDDA. A driver on VCK would lose its supply as the header opens, leaving the
 * header diode-connected and the isolation switch half on.
-XMiso_up iso_gate PON VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMiso_down iso_gate PON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; 0.15 pF gate down within 0.1 us at ss
+XMiso_up iso_gate ISO_ON VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMiso_down iso_gate ISO_ON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; 0.15 pF gate down within 0.1 us at ss
 XMhead_up head_gate PON VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58          ; 1.7 pF header gate closed within a cycle at ss
 XMhead_down head_gate PON VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.42 ps=2.42    ; header open within a cycle at ss, 1.0 V
 

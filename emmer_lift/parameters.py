@@ -249,7 +249,7 @@ def _dc_level(directory, header, netlist, vout, reuse):
         "VA ra 0 0", "VB rb 0 0",
         f"XR ra vck rb 0 {reuse.model} {_geometry(reuse)}",
         # isolation switch on
-        f"VCORE core 0 {vout}", f"XI core vout vout vckiso vout 0 iso_switch",
+        f"VCORE core 0 {vout}", f"XI core vout vout vckiso vout vout 0 iso_switch",
         ".control", "set num_threads=1",
         f"dc VBPH {PLATE_GRID[0]} {PLATE_GRID[1]} {PLATE_GRID[2]} VPVH {VPV_GRID[0]} {VPV_GRID[1]} {VPV_GRID[2]}",
         f"wrdata {name}_high.txt i(vbph)",
@@ -292,8 +292,8 @@ def _clock_run(directory, header, netlist, vout, vpv, plate_load):
              f"VEN en_source 0 pwl(0 0 0.5u 0 0.505u {vout})", "REN en_source en 1k",
              f"VREUSE reuse_source 0 {vout}", "RREUSE reuse_source reuse_en 1k",
              # the clock path, its plates loaded as the core loads them
-             "XSEQ clk en reset_n pon ckg ready vddd_pin 0 wake_seq",
-             "XISO vcore vout_pin vdda_pin vck pon 0 iso_switch",
+             "XSEQ clk en reset_n pon iso_on ckg ready vddd_pin 0 wake_seq",
+             "XISO vcore vout_pin vdda_pin vck pon iso_on 0 iso_switch",
              "XPHASE ckg reuse_en p1 p2 p3 vck 0 phase_gen",
              "XDRVA p1 p2 bpa vpv vck 0 bp_driver",
              "XDRVB p2 p1 bpb vpv vck 0 bp_driver",
