@@ -11,9 +11,19 @@ coldstart-rise: deps build/wake_seq.spice layout
 	signoff sim $(COLD_RUNS)/cold_rise.toml cold_rise --corner tt,ss_cold,ff_hot --at vdd=0.35 --samples 0 -j 3 --out $(COLD_RUNS)/rise
 	$(PYTHON) scripts/plot_cold_rise.py --runs $(COLD_RUNS)/rise/spec/cold_rise --doc doc
 
-# VOUT held at 1.25 V, the top of the rising threshold's window, so that the floor holds for any
-# threshold within it; the bisection starts from VPV 0.35 V.
+# VOUT is held 10 mV below each corner's falling threshold from the vok bench (1.043, 0.980 and
+# 1.110 V at tt, ss_cold and ff_hot, schematic). Held between the thresholds, a detector that
+# starts high stays high and stops the ring, so only below the falling one is the ring sure to
+# run; the current there is a little above that at the rising threshold. The bisection starts
+# from VPV 0.35 V.
+FLOOR_POINTS := tt:1.033 ss_cold:0.970 ff_hot:1.100
+
 coldstart-floor: deps build/wake_seq.spice layout
 	mkdir -p $(COLD_RUNS)
 	{ cat signoff/emmer_lift.toml; printf '\n[[bench]]\nname = "coldstart_floor"\ncommand = "python3 -m emmer_lift.coldstart_floor"\ncell = [%s]\nminutes = 120\n' '$(COLD_CELLS)'; } > $(COLD_RUNS)/floor.toml
-	signoff sim $(COLD_RUNS)/floor.toml coldstart_floor --corner tt,ss_cold,ff_hot --at vdd=0.35 --at vout=1.25 --samples 0 -j 3 --out $(COLD_RUNS)/floor
+	pids=""; for point in $(FLOOR_POINTS); do \
+	    corner=$${point%%:*}; vout=$${point#*:}; \
+	    signoff sim $(COLD_RUNS)/floor.toml coldstart_floor --corner $$corner --at vdd=0.35 --at vout=$$vout \
+	        --samples 0 --out $(COLD_RUNS)/floor_$$corner > $(COLD_RUNS)/floor_$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	cat $(COLD_RUNS)/floor_*.log; exit $$status
