@@ -13,15 +13,15 @@ XMH VR STOP VPR VPR sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.
 * The pull-ups are mirrored from a long nfet_01v8 at VGS = VPV, so both edges of the ring follow
 * the same kind of device over the corners. Long devices stay single: in a series stack the kit's
 * capacitance model drives the inner nodes above the supply after a step of VPV.
-XMBD BP BP VR VPR sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42     ; mirror input at the pull-ups' length, so the mirror tracks them
+XMBD BP BP VR VPR sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMBR BP VPR VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=20 ad=0.189 as=0.189 pd=1.88 ps=1.88      ; W 0.42..0.55 at L 20 fails the model check at ss
 XMBC VSS BP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; holds BP below its level at power-up, so the ring starts at once
 
 * STAGE 1
-XMPS1 U1 BP VR VPR sky130_fd_pr__pfet_01v8_lvt w=3.5 l=2 ad=1.015 as=1.015 pd=7.58 ps=7.58   ; pull-up starved from the mirror, W 3.5 so rises match the starved falls
+XMPS1 U1 BP VR VPR sky130_fd_pr__pfet_01v8_lvt w=3.5 l=2 ad=1.015 as=1.015 pd=7.58 ps=7.58    ; 8 x the bias branch
 XMP1 CS_CK N3 U1 VPR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   ; off below the pull-up current at ff_hot, unlike pfet_01v8_lvt
-XMN1 CS_CK N3 D1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum switch: the starving device below sets the current
-XMNS1 D1 VPR VSS VSS sky130_fd_pr__nfet_01v8 w=3.6 l=20 ad=1.044 as=1.044 pd=7.78 ps=7.78    ; 26 kHz at ss_cold and 0.35 V, 2.5 MHz at ff_hot and 0.45 V
+XMN1 CS_CK N3 D1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; lvt: switches well within VPV
+XMNS1 D1 VPR VSS VSS sky130_fd_pr__nfet_01v8 w=3.6 l=20 ad=1.044 as=1.044 pd=7.78 ps=7.78    ; 5.5 x the bias branch: 25.7 kHz at ss_cold and 0.35 V (coldstart), 2.5 MHz at ff_hot and 0.45 V (scratch run)
 
 * STAGE 2
 XMPS2 U2 BP VR VPR sky130_fd_pr__pfet_01v8_lvt w=3.5 l=2 ad=1.015 as=1.015 pd=7.58 ps=7.58

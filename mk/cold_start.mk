@@ -11,12 +11,12 @@ coldstart-rise: deps build/wake_seq.spice layout
 	signoff sim $(COLD_RUNS)/cold_rise.toml cold_rise --corner tt,ss_cold,ff_hot --at vdd=0.35 --samples 0 -j 3 --out $(COLD_RUNS)/rise
 	$(PYTHON) scripts/plot_cold_rise.py --runs $(COLD_RUNS)/rise/spec/cold_rise --doc doc
 
-# VOUT is held 10 mV below each corner's falling threshold from the vok bench (1.043, 0.980 and
-# 1.110 V at tt, ss_cold and ff_hot, schematic). Held between the thresholds, a detector that
-# starts high stays high and stops the ring, so only below the falling one is the ring sure to
-# run; the current there is a little above that at the rising threshold. The bisection starts
-# from VPV 0.35 V.
-FLOOR_POINTS := tt:1.033 ss_cold:0.970 ff_hot:1.100
+# VOUT is held below each corner's falling threshold from the vok bench (1.043, 0.980 and
+# 1.110 V at tt, ss_cold and ff_hot, schematic): 10 mV below it at ss_cold, 60 mV at tt and
+# ff_hot. Held between the thresholds, a detector that starts high stays high and stops the ring;
+# a held step to 1.10 V at ff_hot and to 1.033 V at tt left it high (coldstart_floor runs). The current there
+# is a little above that at the rising threshold. The bisection starts from VPV 0.35 V.
+FLOOR_POINTS := tt:0.983 ss_cold:0.970 ff_hot:1.050
 
 coldstart-floor: deps build/wake_seq.spice layout
 	mkdir -p $(COLD_RUNS)

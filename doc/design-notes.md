@@ -304,3 +304,44 @@ ff_hot with the detector in the macro. *Cause:* the divider's 1.8 pF started fro
 on picoamperes for longer than the record. *Fix:* the fixture starts the divider's taps at their
 resting split of the held VOUT (benches/fixture.inc); pdown then read 0.198, 0.716 and 1.345 nA
 at tt, ss_cold and ff_hot (`signoff sim signoff/emmer_lift.toml pdown`, detector branch).
+
+## The staged wake: the core cannot fill itself at ss_cold
+
+The figures below come from the wakeup bench (`signoff sim signoff/emmer_lift.toml wakeup`,
+extracted core, VOUT 1.10 V, VPV 0.40 V, discharged nodes) with the staged wake of
+rtl/wake_seq.sv, unless an entry says otherwise.
+
+**What failed.** The plan (DR17) closes the isolation switch a counted number of CKG cycles after
+PON, once the core has lifted VCORE to VOUT by itself, so that the stage-3 caps no longer fill
+backwards from VOUT. The row wake_charge (at most 25 pC) is missed at every corner. Three
+recorded attempts:
+
+1. ISO_ON 12 CKG cycles after PON: 23.8 pC at tt, 46.6 at ss_cold, 1.3 at ff_hot (read from the
+   records with `emmer_lift.measure.wake_charge`, since the bench gave no figure: its reference
+   run never settled, see below). At ss_cold VCORE had reached only 0.41 V when ISO_ON rose.
+2. ISO_ON 3 CKG cycles after PON: 44.2 pC at ss_cold, 20 cycles to full current.
+3. As 1, with the stage-3 start-up pair at W 3 um (a scratch run of the schematic core at
+   ss_cold): 46.0 pC, VCORE 0.43 V at ISO_ON.
+
+The design keeps ISO_ON one CKG cycle after PON: 48.2, 43.8 and 31.0 pC at tt, ss_cold and ff_hot,
+11, 18 and 8 cycles to full current (the locked wakeup row met). At VOUT 1.25 V and VPV 0.35 V it
+draws 66.8 pC at tt and 60.2 pC at ss_cold; at ff_hot there the steady current is negative
+(-0.29 uA, the drain below 4 x VPV), so the bench gives no figure.
+
+**Cause.** With the isolation switch open, VCORE rises about 15 mV a cycle at ss_cold (35 at tt,
+80 at ff_hot). Each stage's switches are gated from the stage above and stage 3's from the fourth
+cell on VCORE; from discharged nodes every gate swings only to VPV, which leaves the lvt switches
+below threshold at ss and 0 C: about 0.3 uA of input current during the fill against 3 uA when
+pumping, and stage 1's low node stays near 0 V. In the signed-off wake-up it is the backward fill
+of the stage-3 caps from VOUT that gives the gates their drive, and that fill is the 40 to 45 pC.
+A fixed count also cannot serve both starts: from pumping levels (a wake after a short sleep, or
+the benches that start charged) the open-circuit core passes VOUT + 0.3 V within three cycles at
+ss_cold (1.455 V with a count of 3, 1.54 V with 12), and with a count of 12 ISO_ON falls inside
+the 15 cycles that the steady, reuse and model benches skip, so the wakeup reference read
+0.884 uA against a settled 0.614 uA at ss_cold.
+
+**Fix, not yet made.** The wake charge needs a change to the drawn core (a gate boost while the
+isolation switch is open) or an isolation switch that closes when VCORE reaches VOUT, with the
+count as a time-out. Neither is built; wake_charge stays in signoff/pending with the figures
+above. The detector's hysteresis (85 to 90 mV, vok bench) is larger than 48 mV on 1 nF, so
+the hand-over does not drop VOUT_OK (see the cold-start rise in doc/datasheet.md).
