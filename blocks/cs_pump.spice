@@ -1,8 +1,24 @@
-.subckt cs_pump VPV CS_CK CS_CKB VOUT VSS
+.subckt cs_pump VPV STOP CS_CK CS_CKB VOUT VSS
 
 * DRIVER SUPPLY METER
-* A 0 V source that meters the plate drivers' VPV current for the coldstart bench; a short in layout.
-VMETER_DRIVE VPV VPD 0
+* A 0 V source that meters the plate drivers' VPV current for the coldstart bench, header included;
+* a short in layout.
+VMETER_DRIVE VPV VPM 0
+
+* DRIVER HEADER
+* Stopped, the drivers hold their plates still, and at ff_hot and VPV 0.45 V their off devices and
+* the forward body junctions of the body-on-gate NMOS drew about 700 nA from VPV beside the main
+* pump. STOP (VOUT levels, 0.6 V and more above VPV once high) turns these PMOS hard off. Running,
+* they sit in weak inversion at ss_cold like the drivers: four W 24 um cost 2 nA of the 22 nA into
+* VOUT there (coldstart), so there are eight, four times the plate PMOS.
+XMHD0 VPD STOP VPM VPM sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMHD1 VPD STOP VPM VPM sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMHD2 VPD STOP VPM VPM sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMHD3 VPD STOP VPM VPM sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMHD4 VPD STOP VPM VPM sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMHD5 VPD STOP VPM VPM sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMHD6 VPD STOP VPM VPM sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMHD7 VPD STOP VPM VPM sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * PLATE DRIVERS
 * Five inverters from each ring output, so each plate is the complement of its clock. The NMOS

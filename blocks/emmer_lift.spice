@@ -7,5 +7,5 @@ xdrvb P2 P1 BPB VPV VCK VSS bp_driver
 xcore VPV BPA BPB P3 VCORE VSS dickson_core
 xdetect VOUT PON VOUT_OK STOP VSS vout_detect
 xosc VPV STOP CS_CK CS_CKB VSS cs_osc
-xcspump VPV CS_CK CS_CKB VOUT VSS cs_pump
+xcspump VPV STOP CS_CK CS_CKB VOUT VSS cs_pump
 .ends

@@ -345,3 +345,48 @@ isolation switch is open) or an isolation switch that closes when VCORE reaches 
 count as a time-out. Neither is built; wake_charge stays in signoff/pending with the figures
 above. The detector's hysteresis (85 to 90 mV, vok bench) is larger than 48 mV on 1 nF, so
 the hand-over does not drop VOUT_OK (see the cold-start rise in doc/datasheet.md).
+
+## The cold start
+
+Figures from the coldstart bench (benches/coldstart.sp, schematic, VPV 0.35 V, VOUT 0.95 V)
+unless an entry names another run.
+
+**The stopped plate drivers drained VPV.** *What failed:* with STOP high (the main pump running)
+cs_pump's plate drivers drew about 700 nA from VPV at ff_hot and VPV 0.45 V (a scratch run of
+cs_osc and cs_pump alone, STOP and VOUT at 1.6 V). In the whole macro at ff_hot, VOUT 1.15 V and
+VPV 0.40 V the model bench then read 0.664 uA and 41.2 % from the transistors against the model's
+0.740 uA and 50.0 % (err 11.4 %, over the locked 10 %; `signoff run`, extracted core). *Cause:*
+stopped, both ring outputs are low, so both plates sit high: the W 60 um lvt plate NMOS leak at
+ff_hot, and the body-on-gate NMOS whose gates are high forward-bias their body junctions by VPV.
+One-change scratch runs split it: the inner bodies on VSS left 446 nA but cut tt's output to
+1.2 nA; standard-Vt plate NMOS left 701 nA and cut it to 59 nA. *Fix:* a header of eight W 24 um
+pfet_01v8_lvt between VPV and the drivers, gated from STOP (a VOUT-level signal, so the header is
+hard off once STOP is high); cs_pump gains the STOP pin beside the plan's five. Four W 24 um took
+cs_iout at ss_cold from about 22 to 19.7 nA (the header runs in weak inversion there, like the
+drivers); eight gave 20.4 nA (`signoff sim signoff/emmer_lift.toml coldstart --corner ss_cold`).
+With the header the steady bench at ff_hot, VPV 0.40 V and VOUT 1.15 V read 0.684 uA and 46.5 %
+(`signoff sim ... steady --corner ff_hot`, core as schematic, four-device header).
+
+**The plates' timing.** *What failed:* with the driver NMOS bodies on VSS, tt's output fell from
+135 to 36 nA. *Cause:* while both plates are high together the latched stages conduct backwards.
+*Fix:* the driver NMOS with their bodies on their gates (isolated p-wells, deep n-well on VPV), so
+that each plate falls before the other rises.
+
+**MOS caps that barely coupled.** *What failed:* stage 3 and 4 MOS caps with their bodies on VSS
+coupled to the plate only once the gate was well above the plate plus a threshold, so the pump
+started late and stayed weak. *Fix:* each MOS cap's body on its plate, in an isolated p-well.
+
+**An oscillator span wider than the plan.** *What failed:* the ring runs at 25.7 kHz at ss_cold and
+VPV 0.35 V but at 2.54 MHz and 21.4 nA at ff_hot and VPV 0.45 V (a scratch run of cs_osc and
+cs_pump alone), over the plan's 2 MHz and 20 nA. Two attempts to narrow it did worse: a bias
+device degenerated on a diode of its own kind took ss_cold down to about 2 kHz and stalled the
+ring at ff_hot and 0.35 V; lvt bias and starving devices gave 35.8 kHz to 7.8 MHz. *Cause:* the
+starving devices follow nfet_01v8's subthreshold current, which spans about two decades between
+ss at 0 C and 0.35 V and ff at 70 C and 0.45 V. *Not fixed:* listed in signoff/pending.
+
+**A bench over two minutes.** *What failed:* with 60 counted periods and 35 skipped, the slowest
+corner took about 3 minutes (ss_cold, 8,008 steps, machine shared with other runs). *Cause:* the
+whole macro costs about 20 ms a step, and the ring's slow edges take about 100 steps a period.
+*Fix:* the net current settles within about 20 periods at every corner, so the bench counts 45
+periods and skips 25. A solver tolerance of 1e-3 cut the steps by three but moved tt's current
+from 154 to 139 nA, so the bench keeps the project's 1e-4.
