@@ -130,7 +130,64 @@ crossings come from the runs in doc/crossings.md.
      - steady at VOUT 0.5, 0.7 and 0.9 V against the model (``make datasheet``)
      - transistors at 0.5, 0.7, 0.9 V: tt -0.005, 0.038, 0.805 uA; ss_cold no clk3, -0.047,
        0.118 uA. Model: tt no clock at 0.5 V, 0.040 and 0.831 uA; ss_cold no clock at 0.5 and
-       0.7 V, 0.151 uA at 0.9 V. Lowest VOUT that pumps: 0.7 V at tt, 0.9 V at ss_cold
+       0.7 V, 0.151 uA at 0.9 V. Lowest VOUT that pumps: 0.7 V at tt, 0.9 V at ss_cold. Added
+       at ff_hot (``signoff sim ... steady --corner ff_hot``, with the cold start in the macro,
+       before its driver header): -0.043, 0.330 and 1.142 uA, so 0.7 V there too
+   * - DR16
+     - The cold start would run inside every held-VOUT bench: with V_on up to 1.25 V, VOUT_OK
+       stays low at 1.0 to 1.15 V and the ring would add its current to every locked row and
+       to the model's comparison.
+     - high
+     - STOP = VOUT_OK or PON stops cs_osc; cs_pump's plate drivers sit behind a STOP-gated
+       header, since stopped they drew about 700 nA from VPV at ff_hot (doc/design-notes.md).
+     - steady and model print cs_freq_khz = 0 with PON high at three corners; model_agreement
+     - @@DR16
+   * - DR17
+     - The signed-off wake-up draws 43 to 49 pC from VOUT, about the whole hysteresis on 1 nF.
+     - high
+     - Staged wake: PON starts the clock, ISO_ON closes the isolation switch one CKG cycle
+       later. Longer counts were tried and fail at ss_cold (doc/design-notes.md, "The staged
+       wake"); the row stays unmet, in signoff/pending.
+     - wakeup prints wake_charge_pc (row wake_charge <= 25 pC) at three corners; a record at
+       VOUT 1.25 V and VPV 0.35 V
+     - @@DR17
+   * - DR18
+     - A fixed stop time would not fit the new benches in CI: the ring spans about 40x.
+     - medium
+     - coldstart stops after counted ring periods (45, 25 skipped); vok runs with VPV at 0 on a
+       ramp set by the detector's delay; each prints its steps.
+     - the README's CI wall time and the step counts at every corner
+     - @@DR18
+   * - DR19
+     - No run showed the detector powering up from VOUT = 0; a detector resting high at 0.5 V
+       would stop the cold start where the main pump cannot run.
+     - high
+     - vok ramps 0 -> 1.4 -> 0.8 V with VPV at 0 and counts samples below 0.9 V with VOUT_OK or
+       STOP above VOUT / 2 (row vok_false_high = 0); the planted fault
+       detector_no_hysteresis is caught by vok_hysteresis.
+     - vok at three corners; the fault
+     - @@DR19
+   * - DR20
+     - A drain-guard ratio of about 3.3 still drains at ff_hot.
+     - medium
+     - Belongs to the later power-point tracking (signoff/pending, power_point_tracking); not
+       built in this work.
+     - not yet
+     - open
+   * - DR21
+     - Power-point tracking clocked in sleep would break the locked pdown row.
+     - medium
+     - Belongs to the later power-point tracking (signoff/pending, power_point_tracking); not
+       built in this work.
+     - not yet
+     - open
+   * - DR22
+     - The cold-start oscillator's budget left out the plate load it drives.
+     - medium
+     - The plate drivers live in cs_pump on their own metered supply, booked under the cold
+       start's input current; the ring alone is metered apart.
+     - coldstart prints cs_ipv_ring_na and cs_ipv_drive_na at three corners
+     - @@DR22
    * - SR1
      - A wake-up that settles into a weak state passes, because its 90 % reference came from its
        own final current.

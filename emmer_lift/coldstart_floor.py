@@ -15,13 +15,13 @@ shunt, behind the 1 kohm, started at VPV_min, and requires a positive net curren
 """
 import argparse
 import math
-import os
 import re
 import sys
 from pathlib import Path
 
 from . import parameters
 from .measure import MeasureError, coldstart
+from .model_bench import BenchError, environment
 
 ROOT = parameters.ROOT
 DECK = ROOT / "benches/coldstart.sp"
@@ -34,14 +34,6 @@ NO_RING = ("whole cycles", "clock edges")   # measure's words for a ring that ga
 
 class FloorError(Exception):
     pass
-
-
-def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VOUT", "SIGNOFF_TEMP")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise FloorError(f"not set: {', '.join(missing)}")
-    return {name: os.environ[name] for name in names}
 
 
 def header_without_vdd(header):
@@ -149,7 +141,7 @@ def main(argv=None):
     parser.parse_args(argv)
     try:
         floor(environment())
-    except (FloorError, MeasureError, parameters.ModelError) as error:
+    except (BenchError, FloorError, MeasureError, parameters.ModelError) as error:
         print(f"coldstart_floor: {error}", file=sys.stderr)
         return 1
     return 0

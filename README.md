@@ -51,48 +51,63 @@ READY <---|          |       +-----------+   +------------------------->  | reus
 ## Results
 
 From `signoff run signoff/emmer_lift.toml` in the CI run of 2026-12-23 (`.ci/run` on a clean
-clone of commit ee897ab, wall time 1292 s). Every analog row ran on the core extracted from its
-layout (C only) and the other blocks as schematics with their estimated wire loads, so signoff's
-own table says "on the schematic" for each. Mismatch is 8 fixed-seed samples at tt. The model's figures come from
-emmer_lift/model.py with parameters from block runs on the same netlist at each corner.
+clone of commit 470f6eb, wall time @@WALL s). Every analog row of the main pump ran on the core
+extracted from its layout (C only) and the other blocks, the cold start and the detector among
+them, as schematics with their estimated wire loads. Mismatch is 8 fixed-seed samples at tt. The
+model's figures come from emmer_lift/model.py with parameters from block runs on the same netlist
+at each corner.
 
 | row | limit | unit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
-| pump_tt, iout (VOUT 1.15 V) | >= 0.5 | uA | 0.974 | 0.605 | 0.729 | met, extracted core |
-| iout_mismatch (worst of 8) | >= 0.5 | uA | 0.973 | | | met, extracted core |
-| efficiency (efficiency_stretch >= 45 at tt) | >= 35 | % | 61.4 | 57.4 | 49.6 | met, extracted core |
-| reuse_gain | >= 0.5 | % | 1.51 | | | met, extracted core |
-| wakeup (wakeup_stretch <= 20), VOUT 1.10 V | <= 40 | cycles | 9 | 16 | 7 | met, extracted core |
-| pdown, VOUT 1.6 V | <= 10 | nA | 0.019 | 0.040 | 0.107 | met, extracted core |
-| iclk | <= 0.3 | uA | 0.141 | | | met, extracted core |
-| model_agreement (model against transistors) | <= 10 | % | 1.4 | 2.9 | 2.1 | met, model against extracted core |
-| seq_bench, seq_unknown | 0 | | SEQ_FAILURES, SEQ_UNKNOWN | | | met, RTL and kit-cell netlist |
+| pump_tt, iout (VOUT 1.15 V) | >= 0.5 | uA | 0.966 | 0.601 | 0.681 | met, extracted core |
+| iout_mismatch (worst of 8) | >= 0.5 | uA | 0.961 | | | met, extracted core |
+| efficiency (efficiency_stretch >= 45 at tt) | >= 35 | % | 60.8 | 57.0 | 46.3 | met, extracted core |
+| reuse_gain | >= 0.5 | % | 1.49 | | | met, extracted core |
+| wakeup (wakeup_stretch <= 20), VOUT 1.10 V | <= 40 | cycles | 11 | 18 | 9 | met, extracted core |
+| pdown, VOUT 1.6 V | <= 10 | nA | 0.241 | 0.721 | 2.53 | met, extracted core |
+| iclk | <= 0.3 | uA | 0.144 | | | met, extracted core |
+| model_agreement (model against transistors) | <= 10 | % | 2.0 | 3.0 | 8.6 | met, model against extracted core |
+| seq_bench, seq_unknown | 0 | | 0, 0 | | | met, RTL and kit-cell netlist |
 | seq_route | 0 | | 0 | | | met, stock flow |
-| seq_setup_slow, seq_hold_slow (ss_n40C_1v28) | >= 0 | ns | 39.56, 2.06 | | | met, stock flow, 5 % derate |
-| seq_setup_fast, seq_hold_fast (ff_n40C_1v65) | >= 0 | ns | 47.87, 0.207 | | | met, stock flow, 5 % derate |
-| seq_leakage (ff_100C_1v65, a bound for 70 C) | reported | nW | 448 | | | stretch, Liberty |
-| iout_low_vout (project's row, VOUT 1.0 V) | >= 0.5 | uA | 1.064 | 0.532 | 1.137 | met, extracted core |
-| iout_high_vout (project's row, VOUT 1.6 V, VPV 0.45 V) | >= 0 | uA | 0.117 | 0.223 | -1.456 | unmet at ff_hot, pending |
-| seq_runt (project's row, VDDD 1.0 and 1.6 V) | 0 | pulses | 0 | 0 | 0 | met, sequencer on transistors |
+| seq_setup_slow, seq_hold_slow (ss_n40C_1v28) | >= 0 | ns | 43.11, 1.305 | | | met, stock flow, 5 % derate |
+| seq_setup_fast, seq_hold_fast (ff_n40C_1v65) | >= 0 | ns | 48.15, 0.080 | | | met, stock flow, 5 % derate |
+| iout_low_vout (project's row, VOUT 1.0 V) | >= 0.5 | uA | 1.061 | 0.529 | 1.090 | met, extracted core |
+| iout_high_vout (project's row, VOUT 1.6 V, VPV 0.45 V) | >= 0 | uA | 0.109 | 0.217 | -0.326 | unmet at ff_hot, out_of_reach, pending |
+| seq_runt (project's row, VDDD 1.0 and 1.6 V) | 0 | pulses | @@RUNT | | | sequencer on transistors, core as load |
+| cs_iout (project's row, VOUT 0.95 V, VPV 0.35 V) | >= 20 | nA | @@CS | | | cold start on the schematic |
+| vok_rise (project's row) | 1.00..1.25 | V | 1.128 | 1.068 | @@VOKR | detector on the schematic |
+| vok_fall (project's row) | >= 0.93 | V | 1.043 | 0.980 | @@VOKF | detector on the schematic |
+| vok_hysteresis (project's row) | >= 0.05 | V | 0.085 | 0.087 | @@VOKH | detector on the schematic |
+| vok_false_high (project's row) | 0 | samples | 0 | 0 | @@VOKX | detector on the schematic |
+| wake_charge (project's row, VOUT 1.10 V) | <= 25 | pC | 48.4 | 44.0 | 36.8 | unmet at every corner, pending |
 
-The model's own figures beside the transistors' at VOUT 1.15 V: 0.988, 0.623 and 0.744 uA
-(transistors 0.974, 0.605 and 0.729 uA); each model solve ran 19 to 31 times faster than the
+Against the previous CI run (commit ee897ab) the main pump lost 48 nA at ff_hot and VOUT 1.15 V
+(0.729 to 0.681 uA), so model_agreement there rose from 2.1 to 8.6 %, beyond DR16's 0.5 points;
+the cause is not yet found (the cold start is stopped there, cs_freq_khz 0, and its drivers are cut
+from VPV). The wakeup bench now takes about 20 minutes a corner, because at tt and ff_hot VOUT
+1.10 V lies below the rising threshold, so the cold start runs until PON and its ring sets the
+time step. Both stand in the closing note of this work as open items.
+
+The model's own figures beside the transistors' at VOUT 1.15 V: 0.985, 0.619 and 0.740 uA
+(transistors 0.966, 0.601 and 0.681 uA); each model solve ran 48 to 80 times faster than the
 transistor run at its corner.
 
 `signoff run signoff/dickson_core.toml` in the same run passed DRC (KLayout and Magic), LVS and
-core_iout on the extracted core alone. The core is 351 x 244.5 um (0.086 mm2). All four planted
-faults were caught: the gate drivers of iso_switch on VCK (pdown), a missing via3 on one
-top-plate unit (LVS), the drivers' high side on nfet_01v8 (iout_low_vout, 0.200 uA at ss_cold)
-and a synchroniser flop dropped (seq_bench).
+core_iout on the extracted core alone. The core is 351 x 244.5 um (0.086 mm2). @@FAULTS
 
 The same run also printed these figures, which no row limits:
 
 | figure | unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | minimum VPV while pumping | V | 0.370 | 0.381 | 0.363 |
-| smallest gap between an output stage and clk3 | ns | 9.2 | 11.2 | 6.7 |
-| sequencer current from VDDD asleep, 1.6 V | nA | 1.77 | 1.38 | 4.54 |
+| smallest gap between an output stage and clk3 | ns | 9.2 | 11.2 | 7.5 |
+| sequencer current from VDDD asleep, 1.6 V | nA | 1.82 | 1.43 | 4.67 |
 | EN to READY | cycles | 23.5 | 23.5 | 23.5 |
+| EN to ISO_ON | cycles | 4.5 | 4.5 | 4.5 |
+| cold start: input current from VPV (ring, plate drivers) | nA | @@CSIN |
+| cold start: ring frequency | kHz | @@CSF |
+| coldstart: steps | | @@CSS |
+| detector current from VOUT at 1.6 V (vok) | nA | 0.080 | 0.0077 | @@IDET |
 
 Over the whole VPV and VOUT range the net current is in doc/datasheet.md and doc/crossings.md.
 The net current falls below zero short of 4 x VPV at the top of the storage range, and there a
@@ -121,7 +136,13 @@ sweeps over VPV and VOUT, the wake-up runs and the model's records at every corn
 redraws every PNG in doc/.
 
 CI (`.ci/run`) installs what it uses and runs `make test`. Its wall time on this machine's
-8 cores was 1292 s in the run above.
+8 cores was @@WALL s in the run above, over the 30 minutes that the plan allows (signoff/pending,
+ci_wall_time): the runt bench now loads the clock path with the drawn core and the wakeup bench
+runs the cold start until PON.
+
+`make coldstart-rise` records the rise of 1 nF from empty on transistors at three corners and
+`make coldstart-floor` the lowest photocurrent at which the cold start still pumps (neither in
+CI).
 
 ## Pins
 

@@ -25,9 +25,18 @@ flops, raises PON, then opens the output clock gate CKG on a whole clock pulse. 
 20 counted CKG cycles. EN low stops CKG after a whole pulse and then drops PON and READY. Every
 clock gate is a latch cleared by RESET_N, so that CKG is low in reset.
 
-The macro cannot start from an empty storage. With VOUT at 0 the sequencer has no supply and the
-drivers' high side no gate drive, so a cold-start pump (not part of this macro) must first bring
-VOUT up to the lowest VOUT at which the macro pumps (see "Start-up and rise of the storage").
+The sequencer starts the clock first and closes the output's isolation switch one CKG cycle after
+PON (ISO_ON), so that the core begins to fill from VPV before it meets the storage.
+
+The macro starts from an empty storage by itself. A current-starved three-stage ring oscillator on
+VPV (cs_osc) clocks a chain of four latched (cross-coupled) doubler stages (cs_pump, with its
+own plate drivers on VPV) straight into VOUT, with no part of the main pump awake. A detector on
+VOUT (vout_detect: a divider of thirteen equal diodes against the threshold difference of
+nfet_01v8 and nfet_01v8_lvt, with hysteresis from the divider's top element) raises VOUT_OK once
+VOUT passes its rising threshold and drops it below the falling one. STOP, which is VOUT_OK or PON,
+stops the ring and cuts the cold start's plate drivers from VPV, so the cold start never runs
+beside the main pump. The chip uses VOUT_OK as its power-good: it releases RESET_N, starts CLK
+and raises EN, and the main pump carries VOUT on to the storage range (see "Cold start").
 
 ## Pins
 
@@ -40,9 +49,10 @@ VOUT up to the lowest VOUT at which the macro pumps (see "Start-up and rise of t
 | VSS | ground | | |
 | CLK | in | 200 kHz, 5 ns edges, VDDD levels | free-running clock |
 | EN | in | asynchronous | wake request |
-| RESET_N | in | active low, asynchronous | power-on reset: CKG, PON and READY low |
+| RESET_N | in | active low, asynchronous | power-on reset: CKG, PON, ISO_ON and READY low; held low by the chip while VOUT_OK is low |
 | REUSE_EN | in | static, VDDA levels | 1: charge reuse on; 0: clk3 held low |
 | READY | out | VDDD levels | high after the counted wake-up |
+| VOUT_OK | out | VOUT levels | high once VOUT has passed the rising threshold, low below the falling one; the chip's power-good |
 
 ## Operating conditions
 
@@ -53,8 +63,12 @@ VOUT up to the lowest VOUT at which the macro pumps (see "Start-up and rise of t
 | temperature | 0..70 C |
 | clock | 200 kHz, 5 ns edges |
 | corners | tt 27 C; ss_cold: ss, 0 C, MIM low; ff_hot: ff, 70 C, MIM low |
+| storage on VOUT | at least 1 nF |
+| RESET_N | held low by the chip while VOUT_OK is low |
 
-There is no trim.
+There is no trim. The two conditions on the chip keep the hand-over clean: on a smaller storage
+the main pump's first cycles could pull VOUT below the falling threshold, and a RESET_N released
+before VOUT_OK would let the sequencer wake on a storage the main pump cannot yet pump.
 
 ## Electrical characteristics
 
@@ -152,9 +166,10 @@ READY rises 23.5 cycles after EN at every corner, after the sequencer's count of
 
 ![Rise of a 1 nF storage](rise_1nf.png)
 
-The macro cannot start from an empty storage without the later cold-start pump: at VOUT 0 the
-sequencer has no supply and the drivers' high side no gate drive. The left plot is therefore a
-model figure under an assumption that the macro cannot meet by itself: the clock-level
+The main pump alone cannot start from an empty storage: at VOUT 0 the sequencer has no supply
+and the drivers' high side no gate drive, so the cold start (see "Cold start") lifts VOUT first.
+The left plot is a model figure of the main pump under an assumption that it cannot meet by
+itself: the clock-level
 parameters are held at their VOUT 1.15 V values and the clock path's charge is not taken from
 the storage, as if the cold-start pump supplied the clock. Even so the rise is slow at first,
 because below about 0.6 V the stage step is too small for the neighbour-gated switches, and only
@@ -210,6 +225,36 @@ resistance here, because the neighbour-gated switches conduct better as VOUT ris
 The core is 351 x 244.5 um (0.086 mm2). It is drawn by layout/dickson_core.py and checked in
 signoff/dickson_core.toml (DRC in KLayout and Magic, LVS in netgen, C-only extraction). The
 picture comes from layout/render_png.py.
+
+## Cold start
+
+The cold start runs on VPV alone while VOUT_OK is low and the sequencer is off (PON low); VOUT_OK
+or PON stops it. Its figures come from the coldstart bench (VOUT held, VPV 0.35 V through 1 kohm,
+the whole macro asleep, cold-start nodes discharged, averaged over whole ring periods after 25)
+and the detector's from the vok bench (VPV at 0, VOUT ramped 0 -> 1.4 -> 0.8 V), both in the CI
+run that the README names, on the schematic.
+
+@@COLDTABLE
+
+The row cs_iout asks at least 20 nA at VOUT 0.95 V and VPV 0.35 V at every corner; ss_cold meets it
+with little margin. The input current is mostly the plate drivers': the cold start hands @@EFF of its
+input power to VOUT at 0.95 V, which matters only while the storage is below V_on. Stopped, the ring
+draws 0.016 nA from VPV and cs_pump leaks 0.485 nA back from VOUT at 1.6 V and ff_hot (scratch
+runs of the two blocks alone, before the drivers' header). The detector draws at most @@IDET nA
+from VOUT at 1.6 V (ff_hot), inside the locked sleep current.
+
+**Hand-over.** Once VOUT_OK is high the chip releases RESET_N, starts CLK and raises EN; the
+sequencer raises PON, which also holds the cold start stopped, and closes the isolation switch
+one CKG cycle later. The first cycles of the main pump draw charge from the storage (wake_charge
+in the table above: the most negative running charge after EN). On the smallest storage, 1 nF,
+that is @@DROOP mV against a hysteresis of @@HYST mV, so VOUT_OK stays high; the project's row asks at
+most 25 pC (half the plan's 50 mV hysteresis) and is not met (signoff/pending, wake_charge).
+
+**Rise of 1 nF from empty.** `make coldstart-rise` records it on transistors at three corners
+(benches/cold_rise.sp, a chip stand-in of kit cells on VOUT). It has not yet been recorded on the
+final cold start (signoff/pending, cold_rise_record); a shakedown at tt with the storage started at
+1.05 V, before the drivers' header, gave VOUT_OK at 0.64 ms and VOUT 1.10 V, READY at 0.77 ms,
+no VOUT_OK fall and VOUT 1.19 V 200 us after READY. @@FLOOR
 
 ## The model
 
