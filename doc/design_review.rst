@@ -141,7 +141,9 @@ crossings come from the runs in doc/crossings.md.
      - STOP = VOUT_OK or PON stops cs_osc; cs_pump's plate drivers sit behind a STOP-gated
        header, since stopped they drew about 700 nA from VPV at ff_hot (doc/design-notes.md).
      - steady and model print cs_freq_khz = 0 with PON high at three corners; model_agreement
-     - @@DR16
+     - CI: steady prints cs_freq_khz 0 at every corner and point; model_agreement 2.0, 3.0 and
+       8.6 % against 1.4, 2.9 and 2.1 % before: within 0.5 points at tt and ss_cold, not at
+       ff_hot (the transistors lost 48 nA there, cause not found; signoff/pending)
    * - DR17
      - The signed-off wake-up draws 43 to 49 pC from VOUT, about the whole hysteresis on 1 nF.
      - high
@@ -150,14 +152,17 @@ crossings come from the runs in doc/crossings.md.
        wake"); the row stays unmet, in signoff/pending.
      - wakeup prints wake_charge_pc (row wake_charge <= 25 pC) at three corners; a record at
        VOUT 1.25 V and VPV 0.35 V
-     - @@DR17
+     - CI: wake_charge 48.4, 44.0 and 36.8 pC at tt, ss_cold and ff_hot, unmet (pending); 66.8
+       and 60.2 pC at VOUT 1.25 V and VPV 0.35 V at tt and ss_cold (``signoff sim ... wakeup``).
+       The cold_rise record that would show vok_falls is not yet made
    * - DR18
      - A fixed stop time would not fit the new benches in CI: the ring spans about 40x.
      - medium
      - coldstart stops after counted ring periods (45, 25 skipped); vok runs with VPV at 0 on a
        ramp set by the detector's delay; each prints its steps.
      - the README's CI wall time and the step counts at every corner
-     - @@DR18
+     - CI: coldstart 4995, 5711 and 3602 steps at tt, ss_cold and ff_hot; vok about 17,700 at each;
+       CI wall time 3252 s, over 30 minutes (runt and wakeup, signoff/pending ci_wall_time)
    * - DR19
      - No run showed the detector powering up from VOUT = 0; a detector resting high at 0.5 V
        would stop the cold start where the main pump cannot run.
@@ -166,7 +171,7 @@ crossings come from the runs in doc/crossings.md.
        STOP above VOUT / 2 (row vok_false_high = 0); the planted fault
        detector_no_hysteresis is caught by vok_hysteresis.
      - vok at three corners; the fault
-     - @@DR19
+     - CI: vok_false_high 0 at tt, ss_cold and ff_hot (rise 1.128, 1.068, 1.199 V; fall 1.043, 0.980, 1.110 V); the fault caught by vok_hysteresis at all three corners in a run of the vok branch (1.9, 10.8 and 0.28 mV); in the CI run of 470f6eb the faults did not run
    * - DR20
      - A drain-guard ratio of about 3.3 still drains at ff_hot.
      - medium
@@ -187,7 +192,9 @@ crossings come from the runs in doc/crossings.md.
      - The plate drivers live in cs_pump on their own metered supply, booked under the cold
        start's input current; the ring alone is metered apart.
      - coldstart prints cs_ipv_ring_na and cs_ipv_drive_na at three corners
-     - @@DR22
+     - CI: ring 0.70, 0.141 and 5.44 nA, plate drivers 688, 98.0 and 4103 nA of 849, 121 and
+       4673 nA at tt, ss_cold and ff_hot (VPV 0.35 V). The ring is 21.4 nA and 2.54 MHz at ff_hot
+       and VPV 0.45 V (scratch run), over the plan's 20 nA and 2 MHz (pending, cs_osc_span)
    * - SR1
      - A wake-up that settles into a weak state passes, because its 90 % reference came from its
        own final current.

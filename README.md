@@ -51,7 +51,10 @@ READY <---|          |       +-----------+   +------------------------->  | reus
 ## Results
 
 From `signoff run signoff/emmer_lift.toml` in the CI run of 2026-12-23 (`.ci/run` on a clean
-clone of commit 470f6eb, wall time @@WALL s). Every analog row of the main pump ran on the core
+clone of commit 470f6eb, wall time 3252 s). That run ended SIGNOFF FAIL: signoff read the
+out_of_reach entries of iout_high_vout as file names and stopped its spec check, and the fault
+gate_drivers_on_vck no longer applied to the staged-wake iso_switch; both are mended since and
+the run is not yet repeated. The figures below are the benches' own, from that run's folders. Every analog row of the main pump ran on the core
 extracted from its layout (C only) and the other blocks, the cold start and the detector among
 them, as schematics with their estimated wire loads. Mismatch is 8 fixed-seed samples at tt. The
 model's figures come from emmer_lift/model.py with parameters from block runs on the same netlist
@@ -73,12 +76,12 @@ at each corner.
 | seq_setup_fast, seq_hold_fast (ff_n40C_1v65) | >= 0 | ns | 48.15, 0.080 | | | met, stock flow, 5 % derate |
 | iout_low_vout (project's row, VOUT 1.0 V) | >= 0.5 | uA | 1.061 | 0.529 | 1.090 | met, extracted core |
 | iout_high_vout (project's row, VOUT 1.6 V, VPV 0.45 V) | >= 0 | uA | 0.109 | 0.217 | -0.326 | unmet at ff_hot, out_of_reach, pending |
-| seq_runt (project's row, VDDD 1.0 and 1.6 V) | 0 | pulses | @@RUNT | | | sequencer on transistors, core as load |
-| cs_iout (project's row, VOUT 0.95 V, VPV 0.35 V) | >= 20 | nA | @@CS | | | cold start on the schematic |
-| vok_rise (project's row) | 1.00..1.25 | V | 1.128 | 1.068 | @@VOKR | detector on the schematic |
-| vok_fall (project's row) | >= 0.93 | V | 1.043 | 0.980 | @@VOKF | detector on the schematic |
-| vok_hysteresis (project's row) | >= 0.05 | V | 0.085 | 0.087 | @@VOKH | detector on the schematic |
-| vok_false_high (project's row) | 0 | samples | 0 | 0 | @@VOKX | detector on the schematic |
+| seq_runt (project's row, VDDD 1.0 and 1.6 V) | 0 | pulses | 0 | 0 | 0 | | | sequencer on transistors, core as load |
+| cs_iout (project's row, VOUT 0.95 V, VPV 0.35 V) | >= 20 | nA | 148.0 | 20.45 | 515.4 | met, cold start on the schematic; 2 % margin at ss_cold |
+| vok_rise (project's row) | 1.00..1.25 | V | 1.128 | 1.068 | 1.199 | detector on the schematic |
+| vok_fall (project's row) | >= 0.93 | V | 1.043 | 0.980 | 1.110 | detector on the schematic |
+| vok_hysteresis (project's row) | >= 0.05 | V | 0.085 | 0.087 | 0.089 | detector on the schematic |
+| vok_false_high (project's row) | 0 | samples | 0 | 0 | 0 | detector on the schematic |
 | wake_charge (project's row, VOUT 1.10 V) | <= 25 | pC | 48.4 | 44.0 | 36.8 | unmet at every corner, pending |
 
 Against the previous CI run (commit ee897ab) the main pump lost 48 nA at ff_hot and VOUT 1.15 V
@@ -93,7 +96,7 @@ The model's own figures beside the transistors' at VOUT 1.15 V: 0.985, 0.619 and
 transistor run at its corner.
 
 `signoff run signoff/dickson_core.toml` in the same run passed DRC (KLayout and Magic), LVS and
-core_iout on the extracted core alone. The core is 351 x 244.5 um (0.086 mm2). @@FAULTS
+core_iout on the extracted core alone. The core is 351 x 244.5 um (0.086 mm2). The planted faults did not run in that CI run (see below).
 
 The same run also printed these figures, which no row limits:
 
@@ -104,10 +107,10 @@ The same run also printed these figures, which no row limits:
 | sequencer current from VDDD asleep, 1.6 V | nA | 1.82 | 1.43 | 4.67 |
 | EN to READY | cycles | 23.5 | 23.5 | 23.5 |
 | EN to ISO_ON | cycles | 4.5 | 4.5 | 4.5 |
-| cold start: input current from VPV (ring, plate drivers) | nA | @@CSIN |
-| cold start: ring frequency | kHz | @@CSF |
-| coldstart: steps | | @@CSS |
-| detector current from VOUT at 1.6 V (vok) | nA | 0.080 | 0.0077 | @@IDET |
+| cold start: input current from VPV (ring, plate drivers) | nA | 849 (0.70, 688) | 121 (0.141, 98.0) | 4673 (5.44, 4103) |
+| cold start: ring frequency | kHz | 129.5 | 25.7 | 651.3 |
+| coldstart: steps | | 4995 | 5711 | 3602 |
+| detector current from VOUT at 1.6 V (vok) | nA | 0.080 | 0.0077 | 1.22 |
 
 Over the whole VPV and VOUT range the net current is in doc/datasheet.md and doc/crossings.md.
 The net current falls below zero short of 4 x VPV at the top of the storage range, and there a
@@ -136,7 +139,7 @@ sweeps over VPV and VOUT, the wake-up runs and the model's records at every corn
 redraws every PNG in doc/.
 
 CI (`.ci/run`) installs what it uses and runs `make test`. Its wall time on this machine's
-8 cores was @@WALL s in the run above, over the 30 minutes that the plan allows (signoff/pending,
+8 cores was 3252 s in the run above, over the 30 minutes that the plan allows (signoff/pending,
 ci_wall_time): the runt bench now loads the clock path with the drawn core and the wakeup bench
 runs the cold start until PON.
 

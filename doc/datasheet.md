@@ -234,27 +234,46 @@ the whole macro asleep, cold-start nodes discharged, averaged over whole ring pe
 and the detector's from the vok bench (VPV at 0, VOUT ramped 0 -> 1.4 -> 0.8 V), both in the CI
 run that the README names, on the schematic.
 
-@@COLDTABLE
+| parameter | condition | limit | tt | ss_cold | ff_hot | unit |
+|---|---|---|---|---|---|---|
+| net current into VOUT (row cs_iout) | VOUT 0.95 V, VPV 0.35 V | >= 20 | 148.0 | 20.45 | 515.4 | nA |
+| input current from VPV | same | | 849 | 121 | 4673 | nA |
+| of it, the ring | same | | 0.70 | 0.141 | 5.44 | nA |
+| of it, the plate drivers | same | | 688 | 98.0 | 4103 | nA |
+| ring frequency | same | | 129.5 | 25.7 | 651.3 | kHz |
+| rising threshold V_on (vok_rise) | VOUT ramped, VPV 0 | 1.00..1.25 | 1.128 | 1.068 | 1.199 | V |
+| falling threshold V_off (vok_fall) | same | >= 0.93 | 1.043 | 0.980 | 1.110 | V |
+| hysteresis | same | >= 0.05 | 0.085 | 0.087 | 0.089 | V |
+| VOUT_OK or STOP high below 0.9 V | same | 0 | 0 | 0 | 0 | samples |
+| detector current from VOUT | VOUT 1.6 V | | 0.080 | 0.0077 | 1.22 | nA |
+| charge drawn by a wake-up (wake_charge) | VOUT 1.10 V, VPV 0.40 V, nodes discharged | <= 25 | 48.4 | 44.0 | 36.8 | pC |
 
 The row cs_iout asks at least 20 nA at VOUT 0.95 V and VPV 0.35 V at every corner; ss_cold meets it
-with little margin. The input current is mostly the plate drivers': the cold start hands @@EFF of its
+with little margin. The input current is mostly the plate drivers': the cold start hands 30 to 47 % of its
 input power to VOUT at 0.95 V, which matters only while the storage is below V_on. Stopped, the ring
 draws 0.016 nA from VPV and cs_pump leaks 0.485 nA back from VOUT at 1.6 V and ff_hot (scratch
-runs of the two blocks alone, before the drivers' header). The detector draws at most @@IDET nA
+runs of the two blocks alone, before the drivers' header). The detector draws at most 1.22 nA
 from VOUT at 1.6 V (ff_hot), inside the locked sleep current.
 
 **Hand-over.** Once VOUT_OK is high the chip releases RESET_N, starts CLK and raises EN; the
 sequencer raises PON, which also holds the cold start stopped, and closes the isolation switch
 one CKG cycle later. The first cycles of the main pump draw charge from the storage (wake_charge
 in the table above: the most negative running charge after EN). On the smallest storage, 1 nF,
-that is @@DROOP mV against a hysteresis of @@HYST mV, so VOUT_OK stays high; the project's row asks at
+that is 37 to 48 mV against a hysteresis of 85 to 89 mV, so VOUT_OK stays high; the project's row asks at
 most 25 pC (half the plan's 50 mV hysteresis) and is not met (signoff/pending, wake_charge).
 
 **Rise of 1 nF from empty.** `make coldstart-rise` records it on transistors at three corners
 (benches/cold_rise.sp, a chip stand-in of kit cells on VOUT). It has not yet been recorded on the
 final cold start (signoff/pending, cold_rise_record); a shakedown at tt with the storage started at
 1.05 V, before the drivers' header, gave VOUT_OK at 0.64 ms and VOUT 1.10 V, READY at 0.77 ms,
-no VOUT_OK fall and VOUT 1.19 V 200 us after READY. @@FLOOR
+no VOUT_OK fall and VOUT 1.19 V 200 us after READY.
+`make coldstart-floor` (the lowest photocurrent at which the cold start still pumps, with the
+photodiode as a current source beside the model's junction, stated in nW beside the 2.38 nW from
+which the reference thesis's chip started: "Light Micro-Energy Harvesting in Standard CMOS
+Technologies", Chapter 1) has not yet been run to its end on the final design. Partial held-VPV
+runs before the drivers' header put the floor at tt between VPV 0.225 V (-0.74 nA into VOUT at
+1.033 V) and 0.35 V, and at ss_cold between 0.225 V (too few ring periods within 20 ms to measure) and 0.2875 V
+(3.35 nA into VOUT at 0.97 V, 21 nA from VPV).
 
 ## The model
 
