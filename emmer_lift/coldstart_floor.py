@@ -14,13 +14,13 @@ by that photodiode, a current source of 1.05 x Iph_min beside the junction, its 
 shunt, behind the 1 kohm, started at VPV_min, and requires a positive net current.
 """
 import argparse
-import math
 import re
 import sys
 from pathlib import Path
 
-from . import parameters
+from . import parameters, records
 from .measure import MeasureError, coldstart
+from .model import thermal_voltage
 from .model_bench import BenchError, environment
 
 ROOT = parameters.ROOT
@@ -53,11 +53,10 @@ def deck(directory, name, header, netlist, vdd, source=None):
             raise FloorError(f"{DECK}: no line '{line}' to replace")
     lines = [text[0]] + header + [f".param vdd={vdd:.6g}", f".include {netlist}"]
     for line in text[1:]:
-        if line in SOURCE_LINES:
-            if source is not None:
-                if line == SOURCE_LINES[0]:
-                    lines.extend(source)
-                continue
+        if source is not None and line in SOURCE_LINES:
+            # the photodiode's lines take the held source's place, the resistor among them
+            lines.extend(source if line == SOURCE_LINES[0] else [])
+            continue
         lines.append(line.replace("blocks/emmer_lift.spice", str(ROOT / "blocks/emmer_lift.spice")))
     folder = Path(directory) / name
     folder.mkdir(parents=True, exist_ok=True)
@@ -108,16 +107,15 @@ def floor(env):
     vpv = high
     into_macro = best["cs_ipv_na"] * 1e-9
     junction = parameters.photodiode_junction(directory, env["SIGNOFF_HEADER"], temp, bias=vpv)
-    slope = junction["ideality"] * 8.617333262e-5 * (temp + 273.15)
-    diode = junction["saturation_current"] * math.expm1(vpv / slope)
-    shunt = vpv / parameters.PHOTODIODE_SHUNT
-    photocurrent = into_macro + diode + shunt
+    slope = junction["ideality"] * thermal_voltage(temp)
+    own = records.photocurrent_for(junction, vpv)       # the junction's and shunt's current at VPV_min
+    photocurrent = into_macro + own
 
     # the photodiode itself in place of the held source, started at VPV_min
     source = [f"IPH 0 pd {CONFIRM_MARGIN * photocurrent:.6g}",
               f"BJUNCTION pd 0 I = {junction['saturation_current']:.6g} * (exp(V(pd) / {slope:.6g}) - 1)",
               f"CJUNCTION pd 0 {junction['capacitance']:.6g}",
-              f"RSHUNT pd 0 {parameters.PHOTODIODE_SHUNT:.6g}",
+              f"RSHUNT pd 0 {junction['shunt']:.6g}",
               "RSOURCE pd vpv 1k",
               f".ic v(pd)={vpv:.6g} v(vpv)={vpv:.6g}"]
     confirm = coldstart(deck(directory, "photodiode", header, netlist, vpv, source))
@@ -128,7 +126,7 @@ def floor(env):
     print(f"vpv_min_v = {vpv:.4f}")
     print(f"cs_iout_at_min_na = {best['cs_iout_na']:.4f}")
     print(f"cs_ipv_at_min_na = {best['cs_ipv_na']:.4f}")
-    print(f"junction_na = {diode * 1e9:.4f}")
+    print(f"junction_na = {own * 1e9:.4f}")
     print(f"iph_min_na = {photocurrent * 1e9:.4f}")
     print(f"pin_min_nw = {vpv * into_macro * 1e9:.4f}")
     print(f"pph_min_nw = {vpv * photocurrent * 1e9:.4f}")
