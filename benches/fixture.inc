@@ -43,3 +43,4 @@ CVOUT_OK vout_ok 0 10f
 .save v(clk) v(en) v(ready) v(source) v(vpv) v(rail) i(vsource) i(vmeter_vout) i(vmeter_vdda) i(vmeter_vddd)
 + v(xdut.vck) v(xdut.p3) v(xdut.xdrva.gh) v(xdut.xdrva.gl) v(xdut.xdrvb.gh) v(xdut.xdrvb.gl)
 + v(xdut.vcore) v(xdut.iso_on) v(xdut.cs_ck)
+.save i(v.xdut.xcspump.vmeter_out)

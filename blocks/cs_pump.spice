@@ -5,6 +5,11 @@
 * a short in layout.
 VMETER_DRIVE VPV VPM 0
 
+* OUTPUT METER
+* A 0 V source that meters the current from VOUT into the cold start, positive inwards; a short in
+* layout.
+VMETER_OUT VOUT VOM 0
+
 * DRIVER HEADER
 * Stopped, the drivers hold their plates still, and at ff_hot and VPV 0.45 V their off devices and
 * the forward body junctions of the body-on-gate NMOS drew about 700 nA from VPV beside the main
@@ -143,8 +148,17 @@ XNGA D4 GB GA D4 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 p
 XNGB D4 GA GB D4 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSGA D4 D4 GA D4 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; fills the gate from empty
 XSGB D4 D4 GB D4 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XOA D4 GA VOUT D4 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; W 20: the output current at ss_cold with about VPV of drive
-XOB D4 GB VOUT D4 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XOA D4 GA VOM D4 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; W 20: the output current at ss_cold with about VPV of drive
+XOB D4 GB VOM D4 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* STOP HOLD
+* A stopped ring leaves the boosted gates where it last drove them: GB rested 0.2 V over D4 and
+* the output pair ran 43 nA from VOUT back down the stages (steady, ff_hot, VOUT 1.15 V). STOP takes
+* both gates to VSS. The start-up diodes then drain D4 into them until it rests 0.08 to 0.22 V over
+* the gates (cs_osc and cs_pump alone, 3 ms after the stop, three corners), so the pair stays below
+* zero drive whatever state the ring stopped in.
+XHOLDA GA STOP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; standard Vt, L 1: 1 to 3 pA off over the corners, a part in 10^4 of the boost charge at ss_cold
+XHOLDB GB STOP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ESTIMATED WIRE LOADS
 CWPA PLA VSS 100f

@@ -17,6 +17,8 @@ RUNT_COLUMNS = ("clk", "ckg")
 VOK_COLUMNS = ("vout", "vok", "stop", "vidle", "idet")
 COLD_RISE_COLUMNS = ("vout", "vout_ok", "ready")
 COLDSTART_COLUMNS = ("cs_ck", "vpv", "ipv", "iring", "idrive", "iout", "steps")
+COLD_START_OUTPUT = ("cs_ivout",)
+BACKFLOW_COLUMNS = ("clk", "en", "vout", "vpv", "iso_on", "stop", "cs_ck", "cs_ivout", "steps")
 GATES = ("gh_a", "gl_a", "gh_b", "gl_b")
 FINAL_CYCLES = 5                # wake-up: cycles averaged for ifinal
 RUNT_FRACTION = 0.4             # a CKG pulse shorter than this part of the clock period is a runt
@@ -24,6 +26,8 @@ LOGIC_FLOOR = 0.1               # V: below this VOUT no output on VOUT is read a
 COLD_SETTLE = 25                # coldstart: ring periods skipped while the pump fills from empty
 FALSE_HIGH_BELOW = 0.9          # V: below this VOUT, VOUT_OK and STOP must stay low
 IDLE_SETTLED = 1e-3             # V: the detector copy's supply may move this much in its window
+BACKFLOW_CYCLES = 5             # backflow: last whole clock cycles averaged
+RING_BEFORE_STOP = 20           # backflow: fewest ring periods before STOP rises
 
 
 class MeasureError(Exception):
@@ -334,12 +338,12 @@ def _about(path):
 
 def steady(directory, settle=15, min_cycles=5, frac=0.1):
     path = directory / "steady.dat"
-    table = load_table(path, STEADY_COLUMNS)
+    table = load_table(path, STEADY_COLUMNS + COLD_START_OUTPUT)
     with _about(path):
         time = table["time"]
         start, stop = cycle_window(clock_edges(time, table["clk"]), settle, min_cycles)
         mean = {name: mean_between(time, table[name], start, stop)
-                for name in ("iout", "ipv", "iclk", "vout", "vsrc", "vck")}
+                for name in ("iout", "ipv", "iclk", "vout", "vsrc", "vck", "cs_ivout")}
         eff = efficiency_pct(mean["iout"], mean["vout"], mean["ipv"], mean["vsrc"])
 
         window_time, vpv = crop(time, table["vpv"], start, stop)
@@ -358,6 +362,7 @@ def steady(directory, settle=15, min_cycles=5, frac=0.1):
         "vpv_min_v": vpv.min(),
         "gap_min_ns": gap * 1e9,
         "cs_freq_khz": ring / 1e3,
+        "cs_ivout_na": mean["cs_ivout"] * 1e9,
     }
 
 
@@ -394,12 +399,13 @@ def wakeup(directory, settle=15, min_cycles=5, hold=5):
         reference = window_mean(table["time"], table["iout"], edges, settle, min_cycles)
 
     path = directory / "wake.dat"
-    table = load_table(path, WAKE_COLUMNS + ISOLATION_COLUMNS)
+    table = load_table(path, WAKE_COLUMNS + ISOLATION_COLUMNS + COLD_START_OUTPUT)
     with _about(path):
         time = table["time"]
         edges = wake_edges(time, table["clk"], table["en"])
         cycles = settle_cycle(cycle_means(time, table["iout"], edges), reference, hold)
         final = mean_between(time, table["iout"], *last_cycles(edges, FINAL_CYCLES))
+        cold_start = mean_between(time, table["cs_ivout"], *last_cycles(edges, FINAL_CYCLES))
         ready = ready_cycles(time, table["clk"], table["en"], table["ready"])
         charge = wake_charge(time, table["en"], table["iout"])
         isolation = flag_cycles(time, table["clk"], table["en"], table["iso_on"], "ISO_ON")
@@ -408,12 +414,13 @@ def wakeup(directory, settle=15, min_cycles=5, hold=5):
 
     return {"cycles": cycles, "iref_ua": reference * 1e6, "ifinal_ua": final * 1e6,
             "ready_cycles": ready, "iso_cycles": isolation, "wake_charge_pc": charge * 1e12,
-            "vcore_over_vout_max_v": over_max, "vcore_over_vout_at_iso_v": over_at_iso}
+            "vcore_over_vout_max_v": over_max, "vcore_over_vout_at_iso_v": over_at_iso,
+            "cs_ivout_na": cold_start * 1e9}
 
 
 def pdown(directory, cycles=10):
     path = directory / "pdown.dat"
-    table = load_table(path, PDOWN_COLUMNS)
+    table = load_table(path, PDOWN_COLUMNS + COLD_START_OUTPUT)
     with _about(path):
         time = table["time"]
         start, stop = last_cycles(clock_edges(time, table["clk"]), cycles)
@@ -421,6 +428,7 @@ def pdown(directory, cycles=10):
         "ivout_na": mean_between(time, table["ivout"], start, stop) * 1e9,
         "iseq_na": mean_between(time, table["iseq"], start, stop) * 1e9,
         "vck_v": mean_between(time, table["vck"], start, stop),
+        "cs_ivout_na": mean_between(time, table["cs_ivout"], start, stop) * 1e9,
     }
 
 
@@ -543,6 +551,47 @@ def coldstart(directory, settle=COLD_SETTLE, min_cycles=5):
     }
 
 
+def held_high(time, signal, vout, start, stop, name):
+    """Refuse a window in which a signal at VOUT levels is not above VOUT / 2 throughout."""
+    window_time, margin = crop(time, signal - vout / 2, start, stop)
+    if margin.min() <= 0:
+        raise MeasureError(f"{name} not high through the window, low at {window_time[np.argmin(margin)]:.6g} s")
+
+
+def backflow(directory, cycles=BACKFLOW_CYCLES, least_periods=RING_BEFORE_STOP):
+    """Current from VOUT into the cold start over the last whole clock cycles, once the ring has
+    run and STOP has stopped it, with EN, ISO_ON and STOP high through the window."""
+    path = directory / "backflow.dat"
+    table = load_table(path, BACKFLOW_COLUMNS)
+    with _about(path):
+        time, vout = table["time"], table["vout"]
+        steps = step_count(table["steps"])
+        start, stop = last_cycles(clock_edges(time, table["clk"]), cycles)
+        for name in ("en", "iso_on", "stop"):
+            held_high(time, table[name], vout, start, stop, name.upper())
+
+        # the stop that holds through the window, and the ring on either side of it
+        stops = half_rail_edges(time, vout, table["stop"])[0]
+        stops = stops[stops <= start]
+        if len(stops) == 0:
+            raise MeasureError("STOP never rises before the window")
+        ring = rising_crossings(time, table["cs_ck"] - table["vpv"] / 2, 0.0)
+        periods = np.count_nonzero(ring < stops[-1]) - 1
+        if periods < least_periods:
+            raise MeasureError(f"the ring ran {max(periods, 0)} periods before STOP rose, need {least_periods}")
+        running = np.count_nonzero((ring >= start) & (ring <= stop))
+        if running:
+            raise MeasureError(f"the ring still runs in the window: {running} rising edges")
+
+        current = mean_between(time, table["cs_ivout"], start, stop)
+    return {
+        "cs_backflow_na": abs(current) * 1e9,
+        "cs_ivout_na": current * 1e9,
+        "cs_periods": periods,
+        "steps": steps,
+    }
+
+
 # COMMAND LINE
 
 def _count(text, least=0):
@@ -567,7 +616,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m emmer_lift.measure",
                                      description="Figures of the emmer-lift benches from their wrdata files.")
     parser.add_argument("mode", choices=("steady", "core", "reuse", "wakeup", "pdown", "runt", "vok",
-                                         "cold_rise", "coldstart"))
+                                         "cold_rise", "coldstart", "backflow"))
     parser.add_argument("--dir", type=Path, help="folder of the data files (default $SIGNOFF_DIR)")
     parser.add_argument("--settle", type=_count,
                         help=f"cycles skipped before the window (15; coldstart {COLD_SETTLE})")
@@ -604,6 +653,8 @@ def main(argv=None):
             figures = cold_rise(directory)
         elif args.mode == "coldstart":
             figures = coldstart(directory, settle, args.min_cycles)
+        elif args.mode == "backflow":
+            figures = backflow(directory)
         else:
             figures = pdown(directory, args.cycles)
     except MeasureError as error:

@@ -289,7 +289,7 @@ def test_cli_steady(tmp_path):
     result = run("steady", copy_cases(tmp_path, steady="steady"))
     assert figures(result) == pytest.approx({
         "iout_ua": 0.8, "ipv_ua": 5.0, "iclk_ua": 0.2, "eff_pct": 46.0,
-        "vpv_min_v": 0.394, "gap_min_ns": 20.0, "cs_freq_khz": 0.0,
+        "vpv_min_v": 0.394, "gap_min_ns": 20.0, "cs_freq_khz": 0.0, "cs_ivout_na": 0.3,
     }, rel=1e-5)
 
 
@@ -376,7 +376,7 @@ def test_cli_wakeup(tmp_path):
     assert found.pop("wake_charge_pc") == pytest.approx(0.00816, abs=1e-4)
     assert found == pytest.approx(
         {"cycles": 9, "iref_ua": 1.0, "ifinal_ua": 0.98, "ready_cycles": 14.0, "iso_cycles": 9.8,
-         "vcore_over_vout_max_v": 0.25, "vcore_over_vout_at_iso_v": 0.1}, rel=1e-5)
+         "vcore_over_vout_max_v": 0.25, "vcore_over_vout_at_iso_v": 0.1, "cs_ivout_na": 0.2}, rel=1e-5)
 
 
 def test_cli_wakeup_charge(tmp_path):
@@ -386,7 +386,8 @@ def test_cli_wakeup_charge(tmp_path):
 
 def test_cli_pdown(tmp_path):
     result = run("pdown", copy_cases(tmp_path, pdown="pdown"))
-    assert figures(result) == pytest.approx({"ivout_na": 4.0, "iseq_na": 1.5, "vck_v": 0.012}, rel=1e-5)
+    assert figures(result) == pytest.approx({"ivout_na": 4.0, "iseq_na": 1.5, "vck_v": 0.012, "cs_ivout_na": 0.5},
+                                            rel=1e-5)
 
 
 # BAD INPUT ON THE COMMAND LINE
@@ -455,7 +456,7 @@ def negated(name):
     ("steady", nan_in_iout, "iout is nan"),
     ("steady", text_in("iout"), "not a number"),
     ("steady", rows_swapped, "time does not increase"),
-    ("steady", cut_short(), "values under 15 names"),
+    ("steady", cut_short(), "values under 16 names"),
     ("steady", dropped("iout"), "missing column iout"),
     ("steady", negated("ipv"), "input power not positive"),
     ("core", dropped("iout"), "missing column iout"),
@@ -468,6 +469,18 @@ def test_cli_rejects_garbled_record(tmp_path, mode, change, message):
     rewrite(copy_cases(tmp_path, **{mode: mode}) / f"{mode}.dat", change)
     result = run(mode, tmp_path)
     assert_refused(result, message)
+
+
+@pytest.mark.parametrize("mode, names", [
+    ("steady", {"steady": "steady"}),
+    ("wakeup", {"wake_ref": "wake_ref", "wake": "wake"}),
+    ("pdown", {"pdown": "pdown"}),
+])
+def test_cli_needs_the_cold_start_output(tmp_path, mode, names):
+    copy_cases(tmp_path, **names)
+    record = "wake" if mode == "wakeup" else mode
+    rewrite(tmp_path / f"{record}.dat", dropped("cs_ivout"))
+    assert_refused(run(mode, tmp_path), "missing column cs_ivout")
 
 
 def test_cli_rejects_missing_file(tmp_path):
@@ -532,6 +545,57 @@ def rows_dropped(rows):
 def test_cli_coldstart_rejects_garbled_record(tmp_path, change, message):
     rewrite(copy_cases(tmp_path, coldstart="coldstart") / "coldstart.dat", change)
     assert_refused(run("coldstart", tmp_path), message)
+
+
+# CLEAN STOP
+
+def test_cli_backflow(tmp_path):
+    result = run("backflow", copy_cases(tmp_path, backflow="backflow"))
+    rows = len((CASES / "backflow.dat").read_text().splitlines()) - 1
+    assert figures(result) == pytest.approx({
+        "cs_backflow_na": 0.4, "cs_ivout_na": 0.4, "cs_periods": 37, "steps": rows,
+    }, rel=1e-6)
+
+
+def test_cli_backflow_is_a_magnitude(tmp_path):
+    found = figures(run("backflow", copy_cases(tmp_path, backflow="backflow_reversed")))
+    assert found["cs_backflow_na"] == pytest.approx(0.4, rel=1e-6)
+    assert found["cs_ivout_na"] == pytest.approx(-0.4, rel=1e-6)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("backflow_never_ran", "the ring ran 5 periods before STOP rose, need 20"),
+    ("backflow_ring_runs", "the ring still runs in the window"),
+    ("backflow_late_isolation", "ISO_ON not high through the window"),
+])
+def test_cli_backflow_refuses_a_stop_not_as_in_a_start(tmp_path, name, message):
+    assert_refused(run("backflow", copy_cases(tmp_path, backflow=name)), message)
+
+
+def zeroed(name):
+    def change(rows):
+        column = rows[0].index(name)
+        return [rows[0]] + [row[:column] + ["0"] + row[column + 1:] for row in rows[1:]]
+    return change
+
+
+@pytest.mark.parametrize("change, message", [
+    (zeroed("en"), "EN not high through the window"),
+    (zeroed("stop"), "STOP not high through the window"),
+    (zeroed("iso_on"), "ISO_ON not high through the window"),
+    (dropped("cs_ivout"), "missing column cs_ivout"),
+    (dropped("steps"), "missing column steps"),
+    (steps_of(95), "steps column says 95"),
+    (text_in("cs_ivout", row=20), "not a number"),
+    (clock_stopped, "no clock edge"),
+])
+def test_cli_backflow_rejects_garbled_record(tmp_path, change, message):
+    rewrite(copy_cases(tmp_path, backflow="backflow") / "backflow.dat", change)
+    assert_refused(run("backflow", tmp_path), message)
+
+
+def test_cli_backflow_missing_record(tmp_path):
+    assert_refused(run("backflow", tmp_path), "backflow.dat: no such file")
 
 
 def test_step_count_must_be_one_value():

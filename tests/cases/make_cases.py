@@ -144,6 +144,8 @@ def steady_case(iout, ipv, count=22, first=15, ring_until=None):
         "vout": constant(VDD),
         "vck": constant(VDD),
         "cs_ck": ring(100, edge(first) if ring_until is None else ring_until, 2500),
+        "cs_ivout": scaled(added(stepped(held(count, first, last, 40.0, 0.3, 60.0, 0.1), first, last),
+                                 ripple(count, 0.05)), NA),
     }
     signals.update(gates_and_p3(count, halves, VDD))
     return signals, edge(last, 2000)
@@ -177,6 +179,7 @@ def wake_case(windows, count=24, enable_cycle=2, ready_cycle=16, iso_cycle=12, i
                   [WAKE_VOUT + 0.4, WAKE_VOUT + 0.4, 0.0, WAKE_VOUT + 0.25, WAKE_VOUT + 0.1,
                    WAKE_VOUT + 0.1, WAKE_VOUT + 0.5]),
         "iso_on": pulses([(edge(iso_cycle), edge(count + 1))], VDD) if iso_rises else constant(0.0),
+        "cs_ivout": scaled(stepped(held(count, last - 5, last, 20.0, 0.2, 50.0, 0.05), last - 5, last), NA),
     }
     return signals, edge(last, 2000)
 
@@ -191,6 +194,7 @@ def pdown_case(count=25, cycles=10):
         "iseq": scaled(added(stepped(held(count, first, last, 10.0, 1.5, 20.0, 0.5), first, last),
                              ripple(count, 0.5)), NA),
         "vck": stepped(held(count, first, last, 0.3, 0.012, 0.5, 0.002), first, last),
+        "cs_ivout": scaled(stepped(held(count, first, last, 30.0, 0.5, 80.0, 0.2), first, last), NA),
     }
     return signals, edge(last, 2000)
 
@@ -256,6 +260,26 @@ def coldstart_case(edges=RING_EDGES):
     return signals, end
 
 
+# CLEAN STOP (clock from the start, ring period 500 ns, STOP 1 us after clock edge 3)
+def backflow_case(ring_stop=edge(3, 1000), iso_cycle=4, sign=1.0, count=12, window=5):
+    """The ring runs 37 periods until STOP rises, ISO_ON rises a cycle later; over the last five
+    whole clock cycles the current from VOUT into the cold start is 0.4 nA (times sign)."""
+    last = count - 1
+    first = last - window
+    signals = {
+        "clk": clock(count),
+        "en": pulses([(edge(1, 1000), edge(count + 1))], VDD),
+        "vout": constant(VDD),
+        "vpv": constant(0.40),
+        "iso_on": pulses([(edge(iso_cycle, 1000), edge(count + 1))], VDD),
+        "stop": pulses([(edge(3, 1000), edge(count + 1))], VDD),
+        "cs_ck": ring(100, ring_stop, 500),
+        "cs_ivout": scaled(stepped(held(count, first, last, 300.0, 0.4, 5.0, 0.1), first, last), sign * NA),
+        "steps": None,
+    }
+    return signals, edge(last, 2000)
+
+
 # VOUT RAMP (0 -> 0.9 V at 20 mV/ms, to 1.4 V and down to 0.8 V at 0.5 mV/ms)
 RAMP = ([0, 45_000_000, 1_045_000_000, 2_245_000_000], [0.0, 0.9, 1.4, 0.8])
 EDGE = 0.0005               # V of VOUT on each side of a VOUT_OK edge
@@ -316,11 +340,12 @@ GAP_OVERLAP = (             # gl_b falls 6 ns after p3 rises
     GAP_RISE[1],
 )
 
-STEADY_NAMES = "clk vsrc vpv ipv iout iclk vout vck p3 gh_a gl_a gh_b gl_b cs_ck"
-WAKE_NAMES = "clk en iout ready vcore vout iso_on"
+STEADY_NAMES = "clk vsrc vpv ipv iout iclk vout vck p3 gh_a gl_a gh_b gl_b cs_ck cs_ivout"
+WAKE_NAMES = "clk en iout ready vcore vout iso_on cs_ivout"
 GAP_NAMES = "p3 gh_a gl_a gh_b gl_b vck"
 VOK_NAMES = "vout vok stop vidle idet"
 COLDSTART_NAMES = "cs_ck vpv ipv iring idrive iout steps"
+BACKFLOW_NAMES = "clk en vout vpv iso_on stop cs_ck cs_ivout steps"
 
 CASES = {
     "steady": (steady_case(iout=0.8, ipv=5.0), STEADY_NAMES),
@@ -335,7 +360,7 @@ CASES = {
     "wake_two_dips": (wake_case(TWO_DIPS), WAKE_NAMES),
     "wake_no_draw": (wake_case(SETTLING, ripple_ua=0.0), WAKE_NAMES),
     "wake_no_isolation": (wake_case(SETTLING, iso_rises=False), WAKE_NAMES),
-    "pdown": (pdown_case(), "clk ivout iseq vck"),
+    "pdown": (pdown_case(), "clk ivout iseq vck cs_ivout"),
     "cold_rise": (cold_rise_case(), "vout vout_ok ready"),
     "cold_rise_hiccup": (cold_rise_case(hiccup=True), "vout vout_ok ready"),
     "cold_rise_not_ready": (cold_rise_case(ready=False), "vout vout_ok ready"),
@@ -350,6 +375,11 @@ CASES = {
     "coldstart": (coldstart_case(), COLDSTART_NAMES),
     "coldstart_no_steps": (coldstart_case(), COLDSTART_NAMES.replace(" steps", "")),
     "coldstart_stalled": (coldstart_case(edges=RING_SETTLE + 3), COLDSTART_NAMES),
+    "backflow": (backflow_case(), BACKFLOW_NAMES),
+    "backflow_reversed": (backflow_case(sign=-1.0), BACKFLOW_NAMES),
+    "backflow_never_ran": (backflow_case(ring_stop=3100), BACKFLOW_NAMES),
+    "backflow_ring_runs": (backflow_case(ring_stop=edge(12)), BACKFLOW_NAMES),
+    "backflow_late_isolation": (backflow_case(iso_cycle=8), BACKFLOW_NAMES),
 }
 
 

@@ -10,19 +10,19 @@ trapezoid means are exact. The clock period is 5 us, its first rising edge at 3 
 
 | file | known answer |
 | --- | --- |
-| steady.dat | after 15 cycles: iout 0.8 uA, ipv 5 uA, iclk 0.2 uA, eff 46 %, vpv min 0.394 V, gap 20 ns; the cold-start ring (cs_ck, 400 kHz) stops before the window, so 0 kHz |
+| steady.dat | after 15 cycles: iout 0.8 uA, ipv 5 uA, iclk 0.2 uA, eff 46 %, vpv min 0.394 V, gap 20 ns, 0.3 nA from VOUT into the cold start; the cold-start ring (cs_ck, 400 kHz) stops before the window, so 0 kHz |
 | steady_ring.dat | as steady.dat, with the ring running through the window: 400 kHz |
 | reuse_on.dat, reuse_off.dat | ratio 5.0 and 6.25, gain 20 % |
 | wake_ref.dat | iout 1.0 uA after 15 cycles |
 | core.dat | after 15 cycles: iout 0.7 uA, ipv 0.75 uA |
-| wake.dat | reaches 90 % at window 5, dips at window 7, settles at 9 cycles; last 5 cycles 0.98 uA; READY 14 cycles after EN |
+| wake.dat | reaches 90 % at window 5, dips at window 7, settles at 9 cycles; last 5 cycles 0.98 uA and 0.2 nA into the cold start; READY 14 cycles after EN |
 | wake_not_ready.dat | as wake.dat, READY never rises |
 | wake_never.dat | peaks at 89 % of the reference |
 | wake.dat (VCORE, ISO_ON) | ISO_ON 9.8 cycles after EN; VCORE 0.25 V at most over VOUT between EN and ISO_ON, 0.10 V over it as ISO_ON rises (0.4 V before EN, 0.5 V after ISO_ON) |
 | wake_two_dips.dat | running charge after EN -10 pC, back to -8 pC, then down to -20 pC: wake charge 20 pC |
 | wake_no_draw.dat | as wake.dat without the clock ripple: running charge never below zero, wake charge 0 |
 | wake_no_isolation.dat | as wake.dat, ISO_ON never rises |
-| pdown.dat | last 10 cycles: ivout 4 nA, iseq 1.5 nA, vck 0.012 V |
+| pdown.dat | last 10 cycles: ivout 4 nA, iseq 1.5 nA, vck 0.012 V, 0.5 nA into the cold start |
 | cold_rise.dat | VOUT_OK rises at 2.0 ms with VOUT 1.12 V, READY at 2.3 ms, no fall, VOUT 1.15 V at the end; VOUT_OK 40 mV above half of VOUT near 0.03 V is no rise |
 | cold_rise_hiccup.dat | as cold_rise.dat, VOUT_OK falls once at 2.1 ms and rises again |
 | cold_rise_not_ready.dat | as cold_rise.dat, READY never rises |
@@ -44,3 +44,15 @@ at 5.01 us + k x 40 us, and carry the step count in a column as the bench writes
 | coldstart.dat | after 25 ring periods, 10 whole periods: iout 30 nA, ipv 300 nA, ring 2 nA, plate drivers 250 nA, 25 kHz, steps 152 (the row count) |
 | coldstart_no_steps.dat | as coldstart.dat without the steps column: refused |
 | coldstart_stalled.dat | the ring stops after 28 rising edges, 2 whole periods after the 25 skipped: refused |
+
+The clean-stop records run the clock from the start, EN from 1 us after clock edge 1, STOP from
+1 us after edge 3 and ISO_ON from 1 us after edge 4; the ring (period 500 ns, 0.40 V high against
+VPV 0.40 V) runs from 0.1 us until STOP rises.
+
+| file | known answer |
+| --- | --- |
+| backflow.dat | 37 ring periods before STOP; last 5 whole clock cycles: 0.4 nA from VOUT into the cold start (300 nA before the window, 5 nA after it); steps 210 (the row count) |
+| backflow_reversed.dat | as backflow.dat with the current reversed: magnitude 0.4 nA, signed -0.4 nA |
+| backflow_never_ran.dat | the ring makes 5 periods and stops long before STOP: refused |
+| backflow_ring_runs.dat | the ring runs on through the window: refused |
+| backflow_late_isolation.dat | ISO_ON rises inside the window: refused |
