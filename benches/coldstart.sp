@@ -1,8 +1,11 @@
-emmer-lift coldstart: the cold start alone into VOUT held at {vout}, whole macro asleep, VPV {vdd} through 1 kohm
+emmer-lift coldstart: the cold start alone into VOUT held at {vout}, whole macro asleep, VPV rising to {vdd} through 1 kohm
 .include blocks/emmer_lift.spice
+.param restart=0
 
 * PHOTODIODE AND HELD STORAGE RAIL
-VSOURCE source 0 {vdd}
+* VPV rises from 0 in 100 ns, fast against the ring at every corner, so that the headers' gates
+* lift STOP with it and the detector's hold must bring STOP back down.
+VSOURCE source 0 pwl(0 0 100n {vdd})
 RSOURCE source vpv 1k
 VRAIL rail 0 {vout}
 VMETER_VOUT rail vout_pin 0
@@ -20,13 +23,20 @@ XDUT vpv vout_pin vdda_pin vddd_pin 0 clk en reset_n reuse_en ready vout_ok emme
 * CHIP INPUT ON VOUT_OK
 CVOUT_OK vout_ok 0 10f
 
-* The detector's divider starts split as it rests on a held VOUT, as in the other benches; the
-* cold start's own nodes start discharged.
-.ic v(xdut.xdetect.t1)={1*vout/13} v(xdut.xdetect.t2)={2*vout/13} v(xdut.xdetect.t3)={3*vout/13} v(xdut.xdetect.t4)={4*vout/13}
-+ v(xdut.xdetect.t5)={5*vout/13} v(xdut.xdetect.t6)={6*vout/13} v(xdut.xdetect.t7)={7*vout/13} v(xdut.xdetect.t8)={8*vout/13}
-+ v(xdut.xdetect.t9)={9*vout/13} v(xdut.xdetect.t10)={10*vout/13} v(xdut.xdetect.t11)={11*vout/13} v(xdut.xdetect.t12)={12*vout/13}
+* DETECTOR START
+* The divider starts split as it rests on a held VOUT, as in the other benches, and the cold
+* start's own nodes start discharged. With restart = 1 the output chain starts as after a
+* brown-out: OK_I, VOUT_OK and STOP high, CMP_B, OK_B and STOP_B low, the hysteresis on (taps at
+* k/12 of VOUT). The comparator's own nodes start at 0 in both cases. A row sets restart in its
+* `at`, and signoff writes its .param again after the deck, so that value wins over the default.
+.ic v(xdut.xdetect.t1)={1*vout/(13-restart)} v(xdut.xdetect.t2)={2*vout/(13-restart)} v(xdut.xdetect.t3)={3*vout/(13-restart)}
++ v(xdut.xdetect.t4)={4*vout/(13-restart)} v(xdut.xdetect.t5)={5*vout/(13-restart)} v(xdut.xdetect.t6)={6*vout/(13-restart)}
++ v(xdut.xdetect.t7)={7*vout/(13-restart)} v(xdut.xdetect.t8)={8*vout/(13-restart)} v(xdut.xdetect.t9)={9*vout/(13-restart)}
++ v(xdut.xdetect.t10)={10*vout/(13-restart)} v(xdut.xdetect.t11)={11*vout/(13-restart)} v(xdut.xdetect.t12)={12*vout/(13-restart)}
+.ic v(xdut.xdetect.cmp_b)=0 v(xdut.xdetect.ok_i)={restart*vout} v(xdut.xdetect.ok_b)=0 v(vout_ok)={restart*vout}
++ v(xdut.xdetect.stop_b)=0 v(xdut.stop)={restart*vout}
 
-.save v(vpv) v(xdut.cs_ck) i(vsource) i(vmeter_vout) i(vmeter_vdda) i(vmeter_vddd)
+.save v(vpv) v(xdut.cs_ck) v(xdut.stop) i(vsource) i(vmeter_vout) i(vmeter_vdda) i(vmeter_vddd)
 + i(v.xdut.xosc.vmeter_ring) i(v.xdut.xcspump.vmeter_drive)
 
 * PERIOD COUNT
@@ -65,11 +75,12 @@ set wr_singlescale
 set wr_vecnames
 let steps = length(time) + 0 * time
 let cs_ck = v(xdut.cs_ck)
+let stop = v(xdut.stop)
 let vpv = v(vpv)
 let ipv = -i(vsource)
 let iring = i(v.xdut.xosc.vmeter_ring)
 let idrive = i(v.xdut.xcspump.vmeter_drive)
 let iout = -(i(vmeter_vout) + i(vmeter_vdda) + i(vmeter_vddd))
-wrdata coldstart.dat cs_ck vpv ipv iring idrive iout steps
+wrdata coldstart.dat cs_ck stop vpv ipv iring idrive iout steps
 .endc
 .end

@@ -36,7 +36,7 @@ CVOUT_OK vout_ok 0 10f
 * comes from this copy alone, averaged over the second half of the record.
 VIDLE idle_source 0 pwl(0 0 {1.6/cold_rate} 1.6)
 VMETER_IDLE idle_source idle_rail 0
-XIDLE idle_rail 0 idle_ok idle_stop 0 vout_detect
+XIDLE idle_rail 0 0 idle_ok idle_stop 0 vout_detect
 CIDLE_OK idle_ok 0 10f
 CIDLE_STOP idle_stop 0 5f
 

@@ -1,4 +1,4 @@
-.subckt vout_detect VOUT PON VOUT_OK STOP VSS
+.subckt vout_detect VOUT VPV PON VOUT_OK STOP VSS
 
 * DIVIDER
 * Thirteen equal diodes carry one current, so each takes VOUT/13 at every corner. Each sits in
@@ -110,37 +110,47 @@ XPM MIR MIR VOUT VOUT sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps
 XPO CMP MIR VOUT VOUT sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * OUTPUT CHAIN
-* Each pull-down passes through a limiter gated from T2, which bounds the crowbar of a stage
-* whose input moves slowly near a threshold to a few nA at ff_hot (over 30 nA without it, enough
-* to stall a weak cold start just below the threshold) and still passes about 10 pA at ss_cold.
-* Nodes that rest low have a weak pfet_01v8 and an lvt pull-down, nodes that rest high a
-* pfet_01v8 and a standard pull-down, so that at a VOUT too low for the comparator every node
-* already sits at its resting rail and neither output can start high.
+* Only the first stage after CMP passes its pull-down through a limiter gated from T2: CMP moves
+* slowly near a threshold, and the limiter bounds that stage's crowbar to a few nA at ff_hot (over
+* 30 nA without it, enough to stall a weak cold start just below the threshold). The later stages
+* switch on a rail-to-rail node and take none.
+* Nodes that rest low have an lvt pull-down and a pfet_01v8 pull-up: at zero gate drive and 0.1 V
+* across, the lvt NMOS passes 10^4.4 to 10^5.6 times the current of the pfet_01v8 over the corners
+* (device runs), so at a VOUT too low for the comparator OK_I, VOUT_OK and STOP sit at VSS
+* whatever their inputs, and no mismatch draw can tip them. Nodes that rest high have a pfet_01v8
+* and a standard pull-down.
 XI2P CMP_B CMP VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XI2N CMP_B CMP I2S VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; CMP rests at the tail's source level, 0.1..0.3 V
 XI2L I2S T2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 XI3P OK_I CMP_B VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XI3N OK_I CMP_B I3S VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XI3L I3S T2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XI3N OK_I CMP_B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 XI4P OK_B OK_I VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XI4N OK_B OK_I I4S VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XI4L I4S T2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XI4N OK_B OK_I VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * VOUT_OK
 XI5P VOUT_OK OK_B VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XI5N VOUT_OK OK_B I5S VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XI5L I5S T2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58       ; the chip's input, 10 fF
+XI5N VOUT_OK OK_B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58     ; the chip's input, 10 fF
 
 * STOP = VOUT_OK OR PON
 XNRP1 NOR_M OK_I VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNRP2 STOP_B PON NOR_M VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNRN1 STOP_B OK_I NRS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNRL NRS T2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNRN2 STOP_B PON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; PON is a clean logic level, no limiter
+XNRN1 STOP_B OK_I VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNRN2 STOP_B PON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XI6P STOP STOP_B VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XI6N STOP STOP_B I6S VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XI6L I6S T2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58       ; the ring's stop gates, a few fF
+XI6N STOP STOP_B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* STOP HOLD
+* Below the comparator's working range the detector cannot pull STOP down, and the 0.6 pF of
+* header gates in cs_pump lifts STOP with VPV. XHOLD holds STOP at VSS from VPV's side instead,
+* through a NOR of OK_I and PON supplied from VPV: from VOUT = 0 up to V_on both inputs are low
+* and HOLD sits at VPV. Once VOUT_OK rises, OK_I sits 0.5 V and more above VPV, the NOR pulls HOLD
+* to VSS and XHOLD is off, so it never fights XI6P.
+XHP1 HOLD_M OK_I VPV VPV sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58     ; lvt: on with VPV of gate drive at ss_cold
+XHP2 HOLD PON HOLD_M VPV sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XHN1 HOLD OK_I VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XHN2 HOLD PON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XHOLD STOP HOLD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; 11 nA on VPV 0.35 V at ss_cold, 0.13 nA off at 1.6 V and ff_hot (device runs)
 
 .ends

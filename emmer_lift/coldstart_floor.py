@@ -25,11 +25,11 @@ from .model_bench import BenchError, environment
 
 ROOT = parameters.ROOT
 DECK = ROOT / "benches/coldstart.sp"
-SOURCE_LINES = ("VSOURCE source 0 {vdd}", "RSOURCE source vpv 1k")
+SOURCE_LINES = ("VSOURCE source 0 pwl(0 0 100n {vdd})", "RSOURCE source vpv 1k")
 LOWEST_VPV = 0.10           # V: bottom of the bisection
 RESOLUTION = 0.005          # V: the bisection stops when VPV_min is known to this
 CONFIRM_MARGIN = 1.05       # photocurrent of the confirming run, over Iph_min
-NO_RING = ("whole cycles", "clock edges")   # measure's words for a ring that gave too few periods
+NO_RING = ("whole cycles", "never starts")  # measure's words for a ring that gave too few periods
 
 
 class FloorError(Exception):

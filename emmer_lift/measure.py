@@ -16,7 +16,7 @@ CORE_COLUMNS = ("clk", "ipv", "iout")
 RUNT_COLUMNS = ("clk", "ckg")
 VOK_COLUMNS = ("vout", "vok", "stop", "vidle", "idet")
 COLD_RISE_COLUMNS = ("vout", "vout_ok", "ready")
-COLDSTART_COLUMNS = ("cs_ck", "vpv", "ipv", "iring", "idrive", "iout", "steps")
+COLDSTART_COLUMNS = ("cs_ck", "stop", "vpv", "ipv", "iring", "idrive", "iout", "steps")
 GATES = ("gh_a", "gl_a", "gh_b", "gl_b")
 FINAL_CYCLES = 5                # wake-up: cycles averaged for ifinal
 RUNT_FRACTION = 0.4             # a CKG pulse shorter than this part of the clock period is a runt
@@ -521,24 +521,34 @@ def step_count(steps):
     return int(count)
 
 
+def ring_edges(time, ring, supply):
+    """Rising crossings of the ring's output through half its supply."""
+    edges = rising_crossings(time, ring - supply / 2, 0.0)
+    if len(edges) == 0:
+        raise MeasureError("CS_CK never rises through VPV/2: the ring never starts")
+    return edges
+
+
 def coldstart(directory, settle=COLD_SETTLE, min_cycles=5):
     path = directory / "coldstart.dat"
     table = load_table(path, COLDSTART_COLUMNS)
     with _about(path):
         time = table["time"]
         steps = step_count(table["steps"])
-        edges = clock_edges(time, table["cs_ck"])
-        start, stop = cycle_window(edges, settle, min_cycles)
-        periods = np.count_nonzero((edges >= start) & (edges <= stop)) - 1
-        mean = {name: mean_between(time, table[name], start, stop)
+        edges = ring_edges(time, table["cs_ck"], table["vpv"])
+        first, last = cycle_window(edges, settle, min_cycles)
+        periods = np.count_nonzero((edges >= first) & (edges <= last)) - 1
+        mean = {name: mean_between(time, table[name], first, last)
                 for name in ("ipv", "iring", "idrive", "iout")}
+        stop_max = crop(time, table["stop"], first, last)[1].max()
     return {
         "cs_iout_na": mean["iout"] * 1e9,
         "cs_ipv_na": mean["ipv"] * 1e9,
         "cs_ipv_ring_na": mean["iring"] * 1e9,
         "cs_ipv_drive_na": mean["idrive"] * 1e9,
-        "cs_freq_khz": periods / (stop - start) / 1e3,
+        "cs_freq_khz": periods / (last - first) / 1e3,
         "cs_periods": periods,
+        "cs_stop_max_v": stop_max,
         "steps": steps,
     }
 

@@ -320,7 +320,7 @@ def test_cli_coldstart(tmp_path):
     result = run("coldstart", copy_cases(tmp_path, coldstart="coldstart"))
     assert figures(result) == pytest.approx({
         "cs_iout_na": 30.0, "cs_ipv_na": 300.0, "cs_ipv_ring_na": 2.0, "cs_ipv_drive_na": 250.0,
-        "cs_freq_khz": 25.0, "cs_periods": 10, "steps": 152,
+        "cs_freq_khz": 25.0, "cs_periods": 10, "cs_stop_max_v": 0.042, "steps": 160,
     }, rel=1e-6)
 
 
@@ -337,6 +337,18 @@ def test_cli_coldstart_needs_its_step_count(tmp_path):
 def test_cli_coldstart_needs_whole_periods(tmp_path):
     assert_refused(run("coldstart", copy_cases(tmp_path, coldstart="coldstart_stalled")),
                    "2 whole cycles after the first 25, need 5")
+
+
+def test_cli_coldstart_needs_a_ring_that_reaches_half_vpv(tmp_path):
+    assert_refused(run("coldstart", copy_cases(tmp_path, coldstart="coldstart_no_ring")),
+                   "the ring never starts")
+
+
+def test_cli_coldstart_stop_max_is_the_window_own(tmp_path):
+    # STOP's 0.30 V before the window and 0.5 V after it stay out; one period later the
+    # window no longer holds the 42 mV peak.
+    result = run("coldstart", copy_cases(tmp_path, coldstart="coldstart"), "--settle", "29")
+    assert figures(result)["cs_stop_max_v"] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_cli_coldstart_missing_record(tmp_path):
@@ -522,12 +534,13 @@ def rows_dropped(rows):
 
 
 @pytest.mark.parametrize("change, message", [
-    (steps_of(95), "steps column says 95, the record holds 152 rows"),
+    (steps_of(95), "steps column says 95, the record holds 160 rows"),
     (steps_of(152.5), "steps column says 152.5"),
-    (rows_dropped, "steps column says 152, the record holds 142 rows"),
+    (rows_dropped, "steps column says 160, the record holds 150 rows"),
     (text_in("iout", row=20), "not a number"),
     (dropped("iring"), "missing column iring"),
-    (cut_short(row=20), "7 values under 8 names"),
+    (dropped("stop"), "missing column stop"),
+    (cut_short(row=20), "8 values under 9 names"),
 ])
 def test_cli_coldstart_rejects_garbled_record(tmp_path, change, message):
     rewrite(copy_cases(tmp_path, coldstart="coldstart") / "coldstart.dat", change)

@@ -239,14 +239,25 @@ def cold_levels(before, inside, after, swing, edges=RING_EDGES):
     return times, values
 
 
-def coldstart_case(edges=RING_EDGES):
-    """The cold start into a held VOUT: after 25 ring periods, 10 whole periods at 25 kHz with
-    iout 30 nA, ipv 300 nA, of it ring 2 nA and plate drivers 250 nA; the record ends part way
-    through the next period. The ring stops after `edges` rising edges."""
+def stop_levels():
+    """STOP lifted to 0.30 V by VPV's rise and back to 0 by 100 us, a 42 mV peak in the window's
+    fourth period, and a rise to 0.5 V after the window's last edge."""
+    peak = ring_edge(RING_SETTLE + 3) + 1000
+    last = ring_edge(RING_EDGES - 1)
+    return ([0, 1000, 100_000, peak - 1000, peak, peak + 1000, last + 1000, last + 5000],
+            [0.0, 0.30, 0.0, 0.0, 0.042, 0.0, 0.0, 0.5])
+
+
+def coldstart_case(edges=RING_EDGES, ring_high=0.35):
+    """The cold start into a held VOUT, VPV rising to 0.35 V in 100 ns: after 25 ring periods,
+    10 whole periods at 25 kHz with iout 30 nA, ipv 300 nA, of it ring 2 nA and plate drivers
+    250 nA, STOP at most 42 mV; the record ends part way through the next period. The ring
+    stops after `edges` rising edges and swings to ring_high."""
     end = ring_edge(RING_EDGES - 1) + 3 * RING_PERIOD // 4
     signals = {
-        "cs_ck": ring(RING_START, RING_START + edges * RING_PERIOD, RING_PERIOD, high=0.35),
-        "vpv": constant(0.35),
+        "cs_ck": ring(RING_START, RING_START + edges * RING_PERIOD, RING_PERIOD, high=ring_high),
+        "stop": stop_levels(),
+        "vpv": ([0, 100], [0.0, 0.35]),
         "ipv": scaled(cold_levels(500, 300, 900, 40), NA),
         "iring": scaled(cold_levels(10, 2, 5, 1), NA),
         "idrive": scaled(cold_levels(400, 250, 100, 30), NA),
@@ -320,7 +331,7 @@ STEADY_NAMES = "clk vsrc vpv ipv iout iclk vout vck p3 gh_a gl_a gh_b gl_b cs_ck
 WAKE_NAMES = "clk en iout ready vcore vout iso_on"
 GAP_NAMES = "p3 gh_a gl_a gh_b gl_b vck"
 VOK_NAMES = "vout vok stop vidle idet"
-COLDSTART_NAMES = "cs_ck vpv ipv iring idrive iout steps"
+COLDSTART_NAMES = "cs_ck stop vpv ipv iring idrive iout steps"
 
 CASES = {
     "steady": (steady_case(iout=0.8, ipv=5.0), STEADY_NAMES),
@@ -350,6 +361,7 @@ CASES = {
     "coldstart": (coldstart_case(), COLDSTART_NAMES),
     "coldstart_no_steps": (coldstart_case(), COLDSTART_NAMES.replace(" steps", "")),
     "coldstart_stalled": (coldstart_case(edges=RING_SETTLE + 3), COLDSTART_NAMES),
+    "coldstart_no_ring": (coldstart_case(ring_high=0.03), COLDSTART_NAMES),
 }
 
 

@@ -37,10 +37,13 @@ then lowered by the same amount) and in the part cycle after its last edge, so a
 from the wrong edges or the wrong count gives another mean.
 
 The cold-start records run the ring at 25 kHz (period 40 us, 0.35 V high) with its rising edges
-at 5.01 us + k x 40 us, and carry the step count in a column as the bench writes it.
+at 5.01 us + k x 40 us, VPV rising to 0.35 V in 100 ns, and carry the step count in a column as
+the bench writes it. STOP rises to 0.30 V with VPV and is back at 0 by 100 us, peaks at 42 mV in
+the window's fourth period and rises to 0.5 V after the window's last edge.
 
 | file | known answer |
 | --- | --- |
-| coldstart.dat | after 25 ring periods, 10 whole periods: iout 30 nA, ipv 300 nA, ring 2 nA, plate drivers 250 nA, 25 kHz, steps 152 (the row count) |
+| coldstart.dat | after 25 ring periods, 10 whole periods: iout 30 nA, ipv 300 nA, ring 2 nA, plate drivers 250 nA, 25 kHz, STOP at most 42 mV (0 after 29 periods), steps 160 (the row count) |
 | coldstart_no_steps.dat | as coldstart.dat without the steps column: refused |
 | coldstart_stalled.dat | the ring stops after 28 rising edges, 2 whole periods after the 25 skipped: refused |
+| coldstart_no_ring.dat | the ring swings to 30 mV only, never through half of VPV: refused as a ring that never starts |
