@@ -24,17 +24,17 @@ XDUT vpv vout_pin vdda_pin vddd_pin 0 clk en reset_n reuse_en ready vout_ok emme
 CVOUT_OK vout_ok 0 10f
 
 * DETECTOR START
-* The divider starts split as it rests on a held VOUT, as in the other benches, and the cold
-* start's own nodes start discharged. With restart = 1 the output chain starts as after a
-* brown-out: OK_I, VOUT_OK and STOP high, CMP_B, OK_B and STOP_B low, the hysteresis on (taps at
-* k/12 of VOUT). The comparator's own nodes start at 0 in both cases. A row sets restart in its
-* `at`, and signoff writes its .param again after the deck, so that value wins over the default.
-.ic v(xdut.xdetect.t1)={1*vout/(13-restart)} v(xdut.xdetect.t2)={2*vout/(13-restart)} v(xdut.xdetect.t3)={3*vout/(13-restart)}
-+ v(xdut.xdetect.t4)={4*vout/(13-restart)} v(xdut.xdetect.t5)={5*vout/(13-restart)} v(xdut.xdetect.t6)={6*vout/(13-restart)}
-+ v(xdut.xdetect.t7)={7*vout/(13-restart)} v(xdut.xdetect.t8)={8*vout/(13-restart)} v(xdut.xdetect.t9)={9*vout/(13-restart)}
-+ v(xdut.xdetect.t10)={10*vout/(13-restart)} v(xdut.xdetect.t11)={11*vout/(13-restart)} v(xdut.xdetect.t12)={12*vout/(13-restart)}
-.ic v(xdut.xdetect.cmp_b)=0 v(xdut.xdetect.ok_i)={restart*vout} v(xdut.xdetect.ok_b)=0 v(vout_ok)={restart*vout}
-+ v(xdut.xdetect.stop_b)=0 v(xdut.stop)={restart*vout}
+* The run starts from an operating point with VPV at 0, not under uic, so that the divider and
+* the comparator start settled at the held VOUT and the cold start as it rests in the dark. Under
+* uic the devices' charges start at zero: that kicked the taps 0.1 to 0.2 V above their split,
+* and at ss_cold the comparator then read high for up to a millisecond at VOUT 0.7 and 0.85 V.
+* The .ic picks the output chain's state for the operating point: with restart = 1 as after a
+* brown-out, OK_I, VOUT_OK and STOP high and the hysteresis on; with restart = 0 low. A row sets
+* restart in its `at`, and signoff writes its .param again after the deck, so that value wins
+* over the default above.
+.ic v(xdut.xdetect.cmp_b)={(1-restart)*vout} v(xdut.xdetect.ok_i)={restart*vout}
++ v(xdut.xdetect.ok_b)={(1-restart)*vout} v(vout_ok)={restart*vout}
++ v(xdut.xdetect.stop_b)={(1-restart)*vout} v(xdut.stop)={restart*vout}
 
 .save v(vpv) v(xdut.cs_ck) v(xdut.stop) i(vsource) i(vmeter_vout) i(vmeter_vdda) i(vmeter_vddd)
 + i(v.xdut.xosc.vmeter_ring) i(v.xdut.xcspump.vmeter_drive)
@@ -52,7 +52,7 @@ CVOUT_OK vout_ok 0 10f
 let counted = 0
 let first = 0
 stop when v(xdut.cs_ck) > $&level
-tran 10n 20m 0 2u uic
+tran 10n 20m 0 2u
 while counted < 13
   if counted = 3
     let first = time[length(time) - 1]
