@@ -145,8 +145,9 @@ XI6N STOP STOP_B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 p
 * Below the comparator's working range the detector cannot pull STOP down, and the 0.6 pF of
 * header gates in cs_pump lifts STOP with VPV. XHOLD holds STOP at VSS from VPV's side instead,
 * through a NOR of OK_I and PON supplied from VPV: from VOUT = 0 up to V_on both inputs are low
-* and HOLD sits at VPV. Once VOUT_OK rises, OK_I sits 0.5 V and more above VPV, the NOR pulls HOLD
-* to VSS and XHOLD is off, so it never fights XI6P.
+* and HOLD sits at VPV. Once the detector decides high, OK_I sits at VOUT, at least 0.48 V above
+* VPV (V_off 0.93 V and more, VPV 0.45 V at most): the NOR pulls HOLD to VSS and XHOLD is off, so
+* it never fights XI6P.
 XHP1 HOLD_M OK_I VPV VPV sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58     ; lvt: on with VPV of gate drive at ss_cold
 XHP2 HOLD PON HOLD_M VPV sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XHN1 HOLD OK_I VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
