@@ -19,6 +19,8 @@ XENABLE2 clk enable_meta vout_ok 0 0 vout vout en sky130_fd_sc_hd__dfrtp_1
 
 XDUT vpv vout vout vout 0 clk en vout_ok vout ready vout_ok emmer_lift
 
+* chgtol 1 fC for the kit flops, as in benches/fixture.inc.
+.options chgtol=1e-15
 .save v(vout) v(vout_ok) v(ready) v(en) v(vpv)
 
 * The rise stops 40 clock periods after READY rather than at a fixed time, because the cold

@@ -1,5 +1,12 @@
 .param stage_step={(vout-vdd)/3} period=5u edge=5n
 
+* SOLVER
+* chgtol 1 fC in place of the default 10 fC. A logic device of the sequencer holds only a few fC,
+* so at the default the step control did not see it, and at VDDD 1.6 V one step on CLK's ramp
+* flipped sequencer flops whose own clock was steady. No bypass here: it moved pdown's sleep
+* current by a tenth at ss_cold.
+.options chgtol=1e-15
+
 * PHOTODIODE AND HELD STORAGE RAIL
 VSOURCE source 0 {vdd}
 RSOURCE source vpv 1k
@@ -43,3 +50,4 @@ CVOUT_OK vout_ok 0 10f
 .save v(clk) v(en) v(ready) v(source) v(vpv) v(rail) i(vsource) i(vmeter_vout) i(vmeter_vdda) i(vmeter_vddd)
 + v(xdut.vck) v(xdut.p3) v(xdut.xdrva.gh) v(xdut.xdrva.gl) v(xdut.xdrvb.gh) v(xdut.xdrvb.gl)
 + v(xdut.vcore) v(xdut.iso_on) v(xdut.cs_ck)
+.save v(xdut.pon)

@@ -9,6 +9,8 @@ emmer-lift pdown: sleep current from VOUT with EN low and CLK running
 
 .control
 run
+let steps = length(time)
+echo "steps = $&steps"
 set record = pdown.dat
 source benches/record.ctl
 .endc

@@ -20,4 +20,5 @@ let gl_b = v(xdut.xdrvb.gl)
 let vcore = v(xdut.vcore)
 let iso_on = v(xdut.iso_on)
 let cs_ck = v(xdut.cs_ck)
-wrdata $record clk en ready vsrc vpv ipv iout iclk ivout iseq vout vck p3 gh_a gl_a gh_b gl_b vcore iso_on cs_ck
+let pon = v(xdut.pon)
+wrdata $record clk en ready vsrc vpv ipv iout iclk ivout iseq vout vck p3 gh_a gl_a gh_b gl_b vcore iso_on cs_ck pon

@@ -6,11 +6,15 @@ emmer-lift reuse: input charge per output charge with clk3 running and held low
 
 .control
 run
+let steps = length(time)
+echo "steps_on = $&steps"
 set record = reuse_on.dat
 source benches/record.ctl
 alterparam reuse=0
 reset
 run
+let steps = length(time)
+echo "steps_off = $&steps"
 set record = reuse_off.dat
 source benches/record.ctl
 .endc

@@ -40,23 +40,58 @@ VEN en_source 0 pwl(0 0
 
 XSEQ clk en reset_n pon iso_on ckg ready vddd 0 wake_seq
 
-* CLOCK PATH AND CORE AS LOAD
-* CKG drives the generator, whose phases drive both plate drivers into the core, and VCORE reaches
-* VDDD through the isolation switch as in the macro.
+* CLOCK PATH
+* CKG drives the generator, whose phases drive both plate drivers, and VCK comes through the
+* header of the isolation switch as in the macro.
 XISO vcore vddd vddd vck pon iso_on 0 iso_switch
 XPHASE ckg vddd p1 p2 p3 vck 0 phase_gen
 XDRVA p1 p2 bpa vpv vck 0 bp_driver
 XDRVB p2 p1 bpb vpv vck 0 bp_driver
-XCORE vpv bpa bpb p3 vcore 0 dickson_core
 
-* Tight truncation tolerance and gear integration. At the default trtol of 7 the steps taken on
-* the clock's ramps let kit flops flip while their own clock was steady, so PON rose a cycle early.
-.options method=gear trtol=1
+* PLATE GROUPS AS LOAD
+* The drivers see the core's own MIM capacitors and P3 the reuse NMOS gate, as in
+* blocks/dickson_core.spice. The core's top side does not reach CKG, so the top plates sit on VSS.
+XCA1_0 0 bpa sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCA1_1 0 bpa sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCA1_2 0 bpa sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCA1_3 0 bpa sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCB2_0 0 bpa sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCB2_1 0 bpa sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCB2_2 0 bpa sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCB2_3 0 bpa sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCA3_0 0 bpa sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCA3_1 0 bpa sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCA3_2 0 bpa sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCA3_3 0 bpa sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCB4 0 bpa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB1_0 0 bpb sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCB1_1 0 bpb sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCB1_2 0 bpb sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCB1_3 0 bpb sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCA2_0 0 bpb sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCA2_1 0 bpb sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCA2_2 0 bpb sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCA2_3 0 bpb sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCB3_0 0 bpb sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCB3_1 0 bpb sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCB3_2 0 bpb sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCB3_3 0 bpb sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCA4 0 bpb sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XNR bpa p3 bpb 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* chgtol 1 fC as in benches/fixture.inc. At the default the steps taken on the clock's ramps let
+* kit flops flip while their own clock was steady, so PON rose a cycle early. Bypass skips the
+* sequencer's idle devices between edges. It misjudges nanoampere currents, and this bench reads
+* logic levels only. Keep the 50 ns step limit. At 250 ns the long step before a ramp left the
+* first step on it large enough to flip both synchroniser flops at tt, 1.6 V.
+.options chgtol=1e-15 bypass=1
 .save v(clk) v(en) v(reset_n) v(ckg) v(pon) v(ready)
 .tran 1n {first+8*block} 0 50n uic
 
 .control
 run
+let steps = length(time)
+echo "steps = $&steps"
 set wr_singlescale
 set wr_vecnames
 let clk = v(clk)

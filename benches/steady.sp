@@ -6,6 +6,8 @@ emmer-lift steady: net current, efficiency and clock-path current at VOUT held
 
 .control
 run
+let steps = length(time)
+echo "steps = $&steps"
 set record = steady.dat
 source benches/record.ctl
 .endc

@@ -8,12 +8,18 @@ emmer-lift wakeup: cycles from EN to 90 % of the steady current, from discharged
 * wake-up into a weak state can't pass against its own final current.
 .control
 run
+let steps = length(time)
+echo "steps_ref = $&steps"
 set record = wake_ref.dat
 source benches/record.ctl
 alterparam charged=0
 alterparam en_at=10u
 reset
-tran 2n 410u 0 40n uic
+* The record holds 45 whole cycles after EN, the row's 40 and the 5 that the settled current
+* must hold.
+tran 2n 240u 0 40n uic
+let steps = length(time)
+echo "steps_wake = $&steps"
 set record = wake.dat
 source benches/record.ctl
 .endc

@@ -6,24 +6,34 @@ from pathlib import Path
 
 import numpy as np
 
+SEQUENCER_COLUMNS = ("en", "ready", "iso_on", "vout")
 STEADY_COLUMNS = ("clk", "vsrc", "vpv", "ipv", "iout", "iclk", "vout", "vck",
-                  "p3", "gh_a", "gl_a", "gh_b", "gl_b", "cs_ck")
-REUSE_COLUMNS = ("clk", "ipv", "iout")
+                  "p3", "gh_a", "gl_a", "gh_b", "gl_b", "cs_ck", "en", "ready", "iso_on")
+REUSE_COLUMNS = ("clk", "ipv", "iout") + SEQUENCER_COLUMNS
 WAKE_COLUMNS = ("clk", "en", "iout", "ready")
 ISOLATION_COLUMNS = ("vcore", "vout", "iso_on")
-PDOWN_COLUMNS = ("clk", "ivout", "iseq", "vck")
+PDOWN_COLUMNS = ("clk", "ivout", "iseq", "vck", "pon", "iso_on", "vout")
 CORE_COLUMNS = ("clk", "ipv", "iout")
-RUNT_COLUMNS = ("clk", "ckg")
+RUNT_COLUMNS = ("clk", "ckg", "en", "pon")
 VOK_COLUMNS = ("vout", "vok", "stop", "vidle", "idet")
 COLD_RISE_COLUMNS = ("vout", "vout_ok", "ready")
 COLDSTART_COLUMNS = ("cs_ck", "vpv", "ipv", "iring", "idrive", "iout", "steps")
 GATES = ("gh_a", "gl_a", "gh_b", "gl_b")
 FINAL_CYCLES = 5                # wake-up: cycles averaged for ifinal
 RUNT_FRACTION = 0.4             # a CKG pulse shorter than this part of the clock period is a runt
+EDGE_WINDOW = 10e-9             # s: EN crossing this close to a CLK edge may be caught on either side of it
 LOGIC_FLOOR = 0.1               # V: below this VOUT no output on VOUT is read as a logic level
 COLD_SETTLE = 25                # coldstart: ring periods skipped while the pump fills from empty
 FALSE_HIGH_BELOW = 0.9          # V: below this VOUT, VOUT_OK and STOP must stay low
 IDLE_SETTLED = 1e-3             # V: the detector copy's supply may move this much in its window
+
+# SEQUENCER COUNT
+# rtl/wake_seq.sv: EN passes two synchroniser flops and PON follows on the next rising edge of
+# CLK, both ways. The count then reaches WAKE_CYCLES = 20 on the 20 edges after PON, and the edge
+# after those sets READY. The whole-macro benches raise EN 2 us before a rising edge of CLK, far
+# from the flops' setup windows, so READY follows the same counted edge in every record.
+PON_EDGE = 2 + 1                # rising edges of CLK from an edge of EN to the one that moves PON
+READY_EDGE = PON_EDGE + 20 + 1  # rising edges of CLK from EN to the one that sets READY
 
 
 class MeasureError(Exception):
@@ -286,6 +296,58 @@ def isolation_margins(time, enable, iso_on, vcore, vout):
     return over.max(), over[-1]
 
 
+def edges_before(time, clock, enable, flag, name):
+    """Rising edges of CLK from EN's rising crossing to the flag's first one after it."""
+    rise = flag_rise(time, enable, flag, name)
+    edges = wake_edges(time, clock, enable)
+    return int(np.count_nonzero(edges < rise))
+
+
+def check_ready(time, clock, enable, ready):
+    """Refuses a record whose READY does not rise on the sequencer's counted edge."""
+    count = edges_before(time, clock, enable, ready, "READY")
+    if count != READY_EDGE:
+        raise MeasureError(f"READY rises after rising edge {count} of CLK from EN, not {READY_EDGE}: "
+                           "the sequencer miscounted")
+
+
+def check_pon(time, clock, enable, pon):
+    """Refuses a record whose PON does not follow each edge of EN on the PON_EDGE-th rising edge
+    of CLK after it, or one edge either side where EN crosses within EDGE_WINDOW of a CLK edge."""
+    edges = clock_edges(time, clock)
+    for rising, word in ((True, "rise"), (False, "fall")):
+        crossings = _crossings(time, enable, enable.max() / 2, rising)
+        moves = _crossings(time, pon, pon.max() / 2, rising)
+        for crossing in crossings:
+            after = moves[moves > crossing]
+            if len(after) == 0:
+                raise MeasureError(f"PON does not {word} after EN's {word} at {crossing * 1e6:.4g} us")
+            count = int(np.count_nonzero((edges > crossing) & (edges < after[0])))
+            allowed = {PON_EDGE}
+            if len(edges) and np.min(np.abs(edges - crossing)) < EDGE_WINDOW:
+                allowed = {PON_EDGE - 1, PON_EDGE, PON_EDGE + 1}
+            if count not in allowed:
+                raise MeasureError(f"PON {word}s after rising edge {count} of CLK from EN's {word} at "
+                                   f"{crossing * 1e6:.4g} us, not {PON_EDGE}: the synchroniser misread")
+
+
+def check_level(time, signal, supply, start, stop, name, high):
+    """Refuses a record whose flag on the supply leaves its level anywhere from start to stop."""
+    window_time, level = crop(time, logic_high(signal, supply), start, stop)
+    wrong = np.flatnonzero(level != high)
+    if len(wrong):
+        state = "low" if high else "high"
+        raise MeasureError(f"{name} {state} at {window_time[wrong[0]] * 1e6:.4g} us, "
+                           f"inside the window {start * 1e6:.4g} to {stop * 1e6:.4g} us")
+
+
+def check_sequencer(table, start, stop):
+    """READY on its counted edge and ISO_ON high through the window: the pump was connected."""
+    time = table["time"]
+    check_ready(time, table["clk"], table["en"], table["ready"])
+    check_level(time, table["iso_on"], table["vout"], start, stop, "ISO_ON", True)
+
+
 def settle_cycle(currents, reference, hold=5, fraction=0.9):
     """Cycles to settle: i + 1, with i the first window from which the current stays at or above
     fraction * reference to the end of the record, for at least `hold` windows.
@@ -338,6 +400,7 @@ def steady(directory, settle=15, min_cycles=5, frac=0.1):
     with _about(path):
         time = table["time"]
         start, stop = cycle_window(clock_edges(time, table["clk"]), settle, min_cycles)
+        check_sequencer(table, start, stop)
         mean = {name: mean_between(time, table[name], start, stop)
                 for name in ("iout", "ipv", "iclk", "vout", "vsrc", "vck")}
         eff = efficiency_pct(mean["iout"], mean["vout"], mean["ipv"], mean["vsrc"])
@@ -378,6 +441,7 @@ def reuse(directory, settle=15, min_cycles=5):
         with _about(path):
             time = table["time"]
             edges = clock_edges(time, table["clk"])
+            check_sequencer(table, *cycle_window(edges, settle, min_cycles))
             ratios[case] = charge_ratio(time, table["ipv"], table["iout"], edges, settle, min_cycles)
     return {
         "ratio_on": ratios["on"],
@@ -388,9 +452,10 @@ def reuse(directory, settle=15, min_cycles=5):
 
 def wakeup(directory, settle=15, min_cycles=5, hold=5):
     path = directory / "wake_ref.dat"
-    table = load_table(path, ("clk", "iout"))
+    table = load_table(path, ("clk", "iout") + SEQUENCER_COLUMNS)
     with _about(path):
         edges = clock_edges(table["time"], table["clk"])
+        check_sequencer(table, *cycle_window(edges, settle, min_cycles))
         reference = window_mean(table["time"], table["iout"], edges, settle, min_cycles)
 
     path = directory / "wake.dat"
@@ -398,8 +463,10 @@ def wakeup(directory, settle=15, min_cycles=5, hold=5):
     with _about(path):
         time = table["time"]
         edges = wake_edges(time, table["clk"], table["en"])
+        final_window = last_cycles(edges, FINAL_CYCLES)
+        check_sequencer(table, *final_window)
         cycles = settle_cycle(cycle_means(time, table["iout"], edges), reference, hold)
-        final = mean_between(time, table["iout"], *last_cycles(edges, FINAL_CYCLES))
+        final = mean_between(time, table["iout"], *final_window)
         ready = ready_cycles(time, table["clk"], table["en"], table["ready"])
         charge = wake_charge(time, table["en"], table["iout"])
         isolation = flag_cycles(time, table["clk"], table["en"], table["iso_on"], "ISO_ON")
@@ -417,6 +484,8 @@ def pdown(directory, cycles=10):
     with _about(path):
         time = table["time"]
         start, stop = last_cycles(clock_edges(time, table["clk"]), cycles)
+        for name in ("PON", "ISO_ON"):
+            check_level(time, table[name.lower()], table["vout"], start, stop, name, False)
     return {
         "ivout_na": mean_between(time, table["ivout"], start, stop) * 1e9,
         "iseq_na": mean_between(time, table["iseq"], start, stop) * 1e9,
@@ -435,6 +504,7 @@ def runt(directory):
         high, low = pulse_widths(time, table["ckg"], clock.max() / 2)
         if len(high) == 0:
             raise MeasureError("CKG makes no whole pulse")
+        check_pon(time, clock, table["en"], table["pon"])
     return {"runt_pulses": int(np.sum(high < shortest) + np.sum(low < shortest)),
             "ckg_pulses": len(high)}
 

@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -87,7 +88,7 @@ def test_clock_edges_are_rising():
     table = case("steady")
     edges = measure.clock_edges(table["time"], table["clk"])
     assert edges[:3] == pytest.approx([3e-6, 8e-6, 13e-6])
-    assert len(edges) == 22
+    assert len(edges) == 26
 
 
 def test_cycle_means_follow_each_cycle():
@@ -95,7 +96,7 @@ def test_cycle_means_follow_each_cycle():
     edges = measure.clock_edges(table["time"], table["clk"])
     means = measure.cycle_means(table["time"], table["iout"], edges) * 1e6
     assert means[:15] == pytest.approx([0.3] * 15, abs=1e-3)
-    assert means[15:] == pytest.approx([0.9, 0.7, 0.8, 0.8, 0.8, 0.8], abs=1e-3)
+    assert means[15:] == pytest.approx([0.9, 0.7] + [0.8] * 8, abs=1e-3)
 
 
 def test_edge_rate_counts_rising_edges_in_the_window():
@@ -130,8 +131,8 @@ def test_window_mean_skips_settle_cycles():
 def test_window_needs_min_cycles():
     table = case("steady")
     edges = measure.clock_edges(table["time"], table["clk"])
-    with pytest.raises(MeasureError, match="4 whole cycles after the first 17, need 5"):
-        measure.window_mean(table["time"], table["iout"], edges, settle=17)
+    with pytest.raises(MeasureError, match="4 whole cycles after the first 21, need 5"):
+        measure.window_mean(table["time"], table["iout"], edges, settle=21)
 
 
 def test_last_cycles_exclude_partial_tail():
@@ -346,7 +347,7 @@ def test_cli_coldstart_missing_record(tmp_path):
 def test_cli_steady_dir_option(tmp_path):
     copy_cases(tmp_path, steady="steady")
     result = run("steady", tmp_path / "elsewhere", "--dir", str(tmp_path), "--settle", "16")
-    assert figures(result)["iout_ua"] == pytest.approx(0.78002, rel=1e-5)
+    assert figures(result)["iout_ua"] == pytest.approx(0.7889, rel=1e-5)
 
 
 def test_cli_core(tmp_path):
@@ -375,7 +376,7 @@ def test_cli_wakeup(tmp_path):
     # the clock ripple alone draws 8 fC between EN and the next clock edge
     assert found.pop("wake_charge_pc") == pytest.approx(0.00816, abs=1e-4)
     assert found == pytest.approx(
-        {"cycles": 9, "iref_ua": 1.0, "ifinal_ua": 0.98, "ready_cycles": 14.0, "iso_cycles": 9.8,
+        {"cycles": 9, "iref_ua": 1.0, "ifinal_ua": 0.98, "ready_cycles": 24.0, "iso_cycles": 9.8,
          "vcore_over_vout_max_v": 0.25, "vcore_over_vout_at_iso_v": 0.1}, rel=1e-5)
 
 
@@ -455,7 +456,7 @@ def negated(name):
     ("steady", nan_in_iout, "iout is nan"),
     ("steady", text_in("iout"), "not a number"),
     ("steady", rows_swapped, "time does not increase"),
-    ("steady", cut_short(), "values under 15 names"),
+    ("steady", cut_short(), "values under 18 names"),
     ("steady", dropped("iout"), "missing column iout"),
     ("steady", negated("ipv"), "input power not positive"),
     ("core", dropped("iout"), "missing column iout"),
@@ -482,7 +483,73 @@ def test_cli_rejects_ready_that_never_rises(tmp_path):
 
 def test_cli_rejects_iso_on_that_never_rises(tmp_path):
     result = run("wakeup", copy_cases(tmp_path, wake_ref="wake_ref", wake="wake_no_isolation"))
-    assert_refused(result, "ISO_ON never rises after EN")
+    assert_refused(result, "ISO_ON low at 123 us, inside the window 123 to 148 us")
+
+
+# SEQUENCER STATES
+# A record whose sequencer stalled (its pump left disconnected) or counted wrong gives no figure.
+
+STEADY_REFUSALS = [
+    ("steady_iso_late", "ISO_ON low at 78 us, inside the window 78 to 128 us"),
+    ("steady_ready_late", "READY rises after rising edge 25 of CLK from EN, not 24"),
+    ("steady_ready_early", "READY rises after rising edge 23 of CLK from EN, not 24"),
+    ("steady_not_ready", "READY never rises after EN"),
+]
+
+
+def test_ready_edge_follows_the_rtl():
+    rtl = (ROOT / "rtl" / "wake_seq.sv").read_text()
+    cycles = int(re.search(r"localparam int WAKE_CYCLES = (\d+);", rtl).group(1))
+    # two synchroniser flops, PON, the count, and the edge that reads it
+    assert measure.READY_EDGE == 2 + 1 + cycles + 1
+
+
+def test_ready_edge_counts_from_enable():
+    table = case("steady")
+    assert measure.edges_before(table["time"], table["clk"], table["en"], table["ready"], "READY") == 24
+    assert measure.edges_before(table["time"], table["clk"], table["en"], table["iso_on"], "ISO_ON") == 5
+
+
+@pytest.mark.parametrize("name, message", STEADY_REFUSALS)
+def test_cli_steady_refuses_a_stalled_sequencer(tmp_path, name, message):
+    assert_refused(run("steady", copy_cases(tmp_path, steady=name)), f"steady.dat: {message}")
+
+
+@pytest.mark.parametrize("name, message", STEADY_REFUSALS)
+def test_cli_reuse_refuses_a_stalled_sequencer(tmp_path, name, message):
+    result = run("reuse", copy_cases(tmp_path, reuse_on="reuse_on", reuse_off=name))
+    assert_refused(result, f"reuse_off.dat: {message}")
+
+
+@pytest.mark.parametrize("name, message", STEADY_REFUSALS)
+def test_cli_wakeup_refuses_a_stalled_reference(tmp_path, name, message):
+    result = run("wakeup", copy_cases(tmp_path, wake_ref=name, wake="wake"))
+    assert_refused(result, f"wake_ref.dat: {message}")
+
+
+def test_cli_wakeup_refuses_a_late_ready(tmp_path):
+    result = run("wakeup", copy_cases(tmp_path, wake_ref="wake_ref", wake="wake_ready_late"))
+    assert_refused(result, "wake.dat: READY rises after rising edge 25 of CLK from EN, not 24")
+
+
+@pytest.mark.parametrize("name, message", [
+    ("pdown_powered", "PON high at 73 us, inside the window 73 to 123 us"),
+    ("pdown_isolated", "ISO_ON high at 73 us, inside the window 73 to 123 us"),
+])
+def test_cli_pdown_refuses_a_powered_sequencer(tmp_path, name, message):
+    assert_refused(run("pdown", copy_cases(tmp_path, pdown=name)), f"pdown.dat: {message}")
+
+
+@pytest.mark.parametrize("mode, target, name", [
+    ("steady", "steady", "en"), ("steady", "steady", "ready"), ("steady", "steady", "iso_on"),
+    ("reuse", "reuse_on", "iso_on"), ("wakeup", "wake_ref", "ready"),
+    ("pdown", "pdown", "pon"), ("pdown", "pdown", "iso_on"),
+])
+def test_cli_needs_the_sequencer_columns(tmp_path, mode, target, name):
+    copy_cases(tmp_path, steady="steady", reuse_on="reuse_on", reuse_off="reuse_off", wake_ref="wake_ref",
+               wake="wake", pdown="pdown")
+    rewrite(tmp_path / f"{target}.dat", dropped(name))
+    assert_refused(run(mode, tmp_path), f"{target}.dat: missing column {name}")
 
 
 @pytest.mark.parametrize("name", ["vcore", "vout", "iso_on", "iout", "en"])
@@ -553,14 +620,22 @@ def spans_signal(spans, stop, high=1.6):
     return np.array(times + [stop]), np.array(values + [0.0])
 
 
-def write_runt(directory, gated_spans, cycles=20):
-    """CLK high from the middle of each period; CKG high over gated_spans."""
+# EN high from 1.0 to 8.0 periods, half a period from any rising edge of CLK; PON follows each of
+# its edges 2 ns after the third rising edge of CLK, at 3.5 and 10.5 periods.
+ENABLE = [(1.0 * PERIOD, 8.0 * PERIOD)]
+POWERED = [(3.5 * PERIOD + 2e-9, 10.5 * PERIOD + 2e-9)]
+
+
+def write_runt(directory, gated_spans, cycles=20, enable=ENABLE, powered=POWERED):
+    """CLK high from the middle of each period, CKG high over gated_spans, EN over enable and PON
+    over powered."""
     stop = cycles * PERIOD
     clock = spans_signal([((k + 0.5) * PERIOD, (k + 1) * PERIOD) for k in range(cycles - 1)], stop)
-    gated = spans_signal(gated_spans, stop)
-    time = np.union1d(clock[0], gated[0])
-    rows = ["time clk ckg"] + [f"{t:.9e} {c:.6e} {g:.6e}" for t, c, g in
-                               zip(time, np.interp(time, *clock), np.interp(time, *gated))]
+    signals = [clock] + [spans_signal(spans, stop) for spans in (gated_spans, enable, powered)]
+    time = np.unique(np.concatenate([signal[0] for signal in signals]))
+    columns = [np.interp(time, *signal) for signal in signals]
+    rows = ["time clk ckg en pon"] + [" ".join([f"{t:.9e}"] + [f"{column[k]:.6e}" for column in columns])
+                                      for k, t in enumerate(time)]
     (directory / "runt.dat").write_text("\n".join(rows) + "\n")
     return directory
 
@@ -585,10 +660,37 @@ def test_cli_runt_needs_a_whole_pulse(tmp_path):
     assert "CKG makes no whole pulse" in result.stderr
 
 
+def powered_from(rise, fall):
+    """PON from 2 ns after the rising edge of CLK at `rise` periods to 2 ns after the one at `fall`."""
+    return [(rise * PERIOD + 2e-9, fall * PERIOD + 2e-9)]
+
+
+@pytest.mark.parametrize("enable, powered, message", [
+    (ENABLE, powered_from(3.5, 9.5), "PON falls after rising edge 2 of CLK from EN's fall at 40 us, not 3"),
+    (ENABLE, powered_from(4.5, 10.5), "PON rises after rising edge 4 of CLK from EN's rise at 5.001 us, not 3"),
+    (ENABLE, [], "PON does not rise after EN's rise at 5.001 us"),
+    ([(1.2 * PERIOD, 8.0 * PERIOD)], powered_from(2.5, 10.5),
+     "PON rises after rising edge 2 of CLK from EN's rise at 6 us, not 3"),
+])
+def test_cli_runt_refuses_a_misread_synchroniser(tmp_path, enable, powered, message):
+    result = run("runt", write_runt(tmp_path, BURST, enable=enable, powered=powered))
+    assert_refused(result, f"runt.dat: {message}")
+
+
+@pytest.mark.parametrize("rise", [1.5 * PERIOD - 2e-9, 1.5 * PERIOD + 2e-9])
+@pytest.mark.parametrize("pon", [3.5, 4.5])
+def test_cli_runt_lets_an_edge_near_clk_go_either_way(tmp_path, rise, pon):
+    # EN crossing within a few ns of CLK's crossing at 1.5 periods: PON one edge either side
+    result = run("runt", write_runt(tmp_path, BURST, enable=[(rise, 8.0 * PERIOD)], powered=powered_from(pon, 10.5)))
+    assert figures(result) == {"runt_pulses": 0, "ckg_pulses": 6}
+
+
 @pytest.mark.parametrize("change, message", [
     (text_in("ckg", row=20), "not a number: 'abc'"),
-    (cut_short(row=20), "2 values under 3 names"),
+    (cut_short(row=20), "4 values under 5 names"),
     (dropped("ckg"), "missing column ckg"),
+    (dropped("en"), "missing column en"),
+    (dropped("pon"), "missing column pon"),
     (clock_stopped, "no clock edge"),
     (first_cycle_only, "shorter than one whole clock cycle"),
 ])

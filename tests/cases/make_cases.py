@@ -14,6 +14,10 @@ VDD = 1.15
 UA = 1e-6
 NA = 1e-9
 
+ENABLE_AT = 500            # EN rises 2.5 us before the first rising edge, as in the benches
+READY_EDGE = 24            # READY follows the 24th rising edge from EN (emmer_lift.measure.READY_EDGE)
+ISO_EDGE = 5               # ISO_ON the 5th
+
 STEADY_CYCLE = {"out_gh": -10, "out_gl": -10, "p3_rise": 36, "p3_fall": 400, "in_gh": 436, "in_gl": 436}
 EARLY_CYCLE = dict(STEADY_CYCLE, p3_rise=11)        # 5 ns gap, before the window only
 
@@ -102,6 +106,20 @@ def constant(value):
     return [edge(-1)], [value]
 
 
+def flag(count, high=VDD):
+    """A sequencer flag that rises 1 us after the count-th rising edge from EN, edge(count - 1),
+    and stays high; low throughout for None."""
+    if count is None:
+        return constant(0.0)
+    rise = edge(count - 1, 1000)
+    return [edge(-1), rise, rise + GATE_RAMP], [0.0, 0.0, high]
+
+
+def high_until(stop, high=VDD):
+    """High from the start of the record, falling at stop (ns)."""
+    return [edge(-1), stop, stop + GATE_RAMP], [high, high, 0.0]
+
+
 def added(*parts):
     times = sorted({t for part in parts for t in part[0]})
     return times, list(sum(np.interp(times, *part) for part in parts))
@@ -119,10 +137,11 @@ def ring(start, stop, period, high=0.40):
     return pulses(spans, high)
 
 
-def steady_case(iout, ipv, count=22, first=15, ring_until=None):
+def steady_case(iout, ipv, count=26, first=15, ring_until=None, iso_edge=ISO_EDGE, ready_edge=READY_EDGE):
     """Pump record whose window after `first` cycles holds iout and ipv (uA) exactly on average.
 
     The cold-start ring runs at 400 kHz until ring_until (ns), by default the window's start.
+    EN rises at ENABLE_AT, ISO_ON after rising edge iso_edge and READY after ready_edge.
     """
     last = count - 1
     ipv_levels = held(count, first, last, ipv + 1, ipv, ipv + 2)
@@ -144,6 +163,9 @@ def steady_case(iout, ipv, count=22, first=15, ring_until=None):
         "vout": constant(VDD),
         "vck": constant(VDD),
         "cs_ck": ring(100, edge(first) if ring_until is None else ring_until, 2500),
+        "en": pulses([(ENABLE_AT, edge(count + 1))], VDD),
+        "iso_on": flag(iso_edge),
+        "ready": flag(ready_edge),
     }
     signals.update(gates_and_p3(count, halves, VDD))
     return signals, edge(last, 2000)
@@ -156,7 +178,8 @@ def gap_case(half_a, half_b, count=4):
     return signals, edge(count - 1, 2000)
 
 
-def wake_case(windows, count=24, enable_cycle=2, ready_cycle=16, iso_cycle=12, iso_rises=True, ripple_ua=0.02):
+def wake_case(windows, count=30, enable_cycle=2, ready_cycle=2 + READY_EDGE, iso_cycle=12, iso_rises=True,
+              ripple_ua=0.02):
     """iout (uA) per window after EN, window 0 starting at the first clock edge after EN.
 
     VCORE sits high before EN, peaks 0.25 V over VOUT two cycles before ISO_ON rises, is 0.10 V
@@ -181,10 +204,14 @@ def wake_case(windows, count=24, enable_cycle=2, ready_cycle=16, iso_cycle=12, i
     return signals, edge(last, 2000)
 
 
-def pdown_case(count=25, cycles=10):
+def pdown_case(count=25, cycles=10, pon_until=None, iso_until=None):
+    """PON and ISO_ON fall at edge 5 unless pon_until or iso_until (ns) says otherwise."""
     last = count - 1
     first = last - cycles
     signals = {
+        "pon": high_until(edge(5) if pon_until is None else pon_until),
+        "iso_on": high_until(edge(5) if iso_until is None else iso_until),
+        "vout": constant(VDD),
         "clk": clock(count),
         "ivout": scaled(added(stepped(held(count, first, last, 40.0, 4.0, 100.0, 1.0), first, last),
                               ripple(count, 2.0)), NA),
@@ -298,10 +325,10 @@ def vok_case(rise_v, fall_v, blips=(), stop_blips=(), idle_na=1.5):
 
 # wake-up windows (uA against a 1.0 uA reference)
 WAKE_VOUT = 1.10
-SETTLING = [0.0, 0.05, 0.3, 0.6, 0.85, 0.93, 0.96, 0.87, 0.92, 0.95, 0.97] + [0.98] * 9
-NEVER = [0.0, 0.05, 0.3, 0.6, 0.85, 0.89, 0.88] + [0.89] * 13
+SETTLING = [0.0, 0.05, 0.3, 0.6, 0.85, 0.93, 0.96, 0.87, 0.92, 0.95, 0.97] + [0.98] * 15
+NEVER = [0.0, 0.05, 0.3, 0.6, 0.85, 0.89, 0.88] + [0.89] * 19
 # running charge -10 pC after window 1, back to -8 pC, then down to -20 pC after window 6
-TWO_DIPS = [-1.0, -1.0, 0.4, -0.6, -0.6, -0.6, -0.6, 0.9, 0.95] + [0.98] * 11
+TWO_DIPS = [-1.0, -1.0, 0.4, -0.6, -0.6, -0.6, -0.6, 0.9, 0.95] + [0.98] * 17
 
 GAP_RISE = (                # 24 ns in half A, set by gl_b falling last
     {"out_gh": -10, "out_gl": 0, "p3_rise": 40, "p3_fall": 400, "in_gh": 460, "in_gl": 470},
@@ -316,15 +343,20 @@ GAP_OVERLAP = (             # gl_b falls 6 ns after p3 rises
     GAP_RISE[1],
 )
 
-STEADY_NAMES = "clk vsrc vpv ipv iout iclk vout vck p3 gh_a gl_a gh_b gl_b cs_ck"
+STEADY_NAMES = "clk vsrc vpv ipv iout iclk vout vck p3 gh_a gl_a gh_b gl_b cs_ck en ready iso_on"
 WAKE_NAMES = "clk en iout ready vcore vout iso_on"
 GAP_NAMES = "p3 gh_a gl_a gh_b gl_b vck"
 VOK_NAMES = "vout vok stop vidle idet"
 COLDSTART_NAMES = "cs_ck vpv ipv iring idrive iout steps"
+PDOWN_NAMES = "clk ivout iseq vck pon iso_on vout"
 
 CASES = {
     "steady": (steady_case(iout=0.8, ipv=5.0), STEADY_NAMES),
-    "steady_ring": (steady_case(iout=0.8, ipv=5.0, ring_until=edge(22)), STEADY_NAMES),
+    "steady_ring": (steady_case(iout=0.8, ipv=5.0, ring_until=edge(26)), STEADY_NAMES),
+    "steady_iso_late": (steady_case(iout=0.8, ipv=5.0, iso_edge=18), STEADY_NAMES),
+    "steady_ready_late": (steady_case(iout=0.8, ipv=5.0, ready_edge=READY_EDGE + 1), STEADY_NAMES),
+    "steady_ready_early": (steady_case(iout=0.8, ipv=5.0, ready_edge=READY_EDGE - 1), STEADY_NAMES),
+    "steady_not_ready": (steady_case(iout=0.8, ipv=5.0, ready_edge=None), STEADY_NAMES),
     "reuse_on": (steady_case(iout=0.8, ipv=4.0), STEADY_NAMES),
     "reuse_off": (steady_case(iout=0.8, ipv=5.0), STEADY_NAMES),
     "wake_ref": (steady_case(iout=1.0, ipv=5.0), STEADY_NAMES),
@@ -335,7 +367,10 @@ CASES = {
     "wake_two_dips": (wake_case(TWO_DIPS), WAKE_NAMES),
     "wake_no_draw": (wake_case(SETTLING, ripple_ua=0.0), WAKE_NAMES),
     "wake_no_isolation": (wake_case(SETTLING, iso_rises=False), WAKE_NAMES),
-    "pdown": (pdown_case(), "clk ivout iseq vck"),
+    "wake_ready_late": (wake_case(SETTLING, ready_cycle=3 + READY_EDGE), WAKE_NAMES),
+    "pdown": (pdown_case(), PDOWN_NAMES),
+    "pdown_powered": (pdown_case(pon_until=edge(17)), PDOWN_NAMES),
+    "pdown_isolated": (pdown_case(iso_until=edge(20, 1000)), PDOWN_NAMES),
     "cold_rise": (cold_rise_case(), "vout vout_ok ready"),
     "cold_rise_hiccup": (cold_rise_case(hiccup=True), "vout vout_ok ready"),
     "cold_rise_not_ready": (cold_rise_case(ready=False), "vout vout_ok ready"),

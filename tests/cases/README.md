@@ -10,19 +10,24 @@ trapezoid means are exact. The clock period is 5 us, its first rising edge at 3 
 
 | file | known answer |
 | --- | --- |
-| steady.dat | after 15 cycles: iout 0.8 uA, ipv 5 uA, iclk 0.2 uA, eff 46 %, vpv min 0.394 V, gap 20 ns; the cold-start ring (cs_ck, 400 kHz) stops before the window, so 0 kHz |
+| steady.dat | after 15 cycles: iout 0.8 uA, ipv 5 uA, iclk 0.2 uA, eff 46 %, vpv min 0.394 V, gap 20 ns; the cold-start ring (cs_ck, 400 kHz) stops before the window, so 0 kHz; EN at 0.5 us, ISO_ON after the 5th and READY after the 24th rising edge from EN |
+| steady_iso_late.dat | as steady.dat, ISO_ON after the 18th edge, low in the window's first cycles: refused |
+| steady_ready_late.dat, steady_ready_early.dat | as steady.dat, READY after the 25th and the 23rd edge: refused |
+| steady_not_ready.dat | as steady.dat, READY never rises: refused |
 | steady_ring.dat | as steady.dat, with the ring running through the window: 400 kHz |
 | reuse_on.dat, reuse_off.dat | ratio 5.0 and 6.25, gain 20 % |
 | wake_ref.dat | iout 1.0 uA after 15 cycles |
 | core.dat | after 15 cycles: iout 0.7 uA, ipv 0.75 uA |
-| wake.dat | reaches 90 % at window 5, dips at window 7, settles at 9 cycles; last 5 cycles 0.98 uA; READY 14 cycles after EN |
+| wake.dat | reaches 90 % at window 5, dips at window 7, settles at 9 cycles; last 5 cycles 0.98 uA; READY 24 cycles after EN, after the 24th rising edge |
+| wake_ready_late.dat | as wake.dat, READY after the 25th edge: refused |
 | wake_not_ready.dat | as wake.dat, READY never rises |
 | wake_never.dat | peaks at 89 % of the reference |
 | wake.dat (VCORE, ISO_ON) | ISO_ON 9.8 cycles after EN; VCORE 0.25 V at most over VOUT between EN and ISO_ON, 0.10 V over it as ISO_ON rises (0.4 V before EN, 0.5 V after ISO_ON) |
 | wake_two_dips.dat | running charge after EN -10 pC, back to -8 pC, then down to -20 pC: wake charge 20 pC |
 | wake_no_draw.dat | as wake.dat without the clock ripple: running charge never below zero, wake charge 0 |
 | wake_no_isolation.dat | as wake.dat, ISO_ON never rises |
-| pdown.dat | last 10 cycles: ivout 4 nA, iseq 1.5 nA, vck 0.012 V |
+| pdown.dat | last 10 cycles: ivout 4 nA, iseq 1.5 nA, vck 0.012 V; PON and ISO_ON fall before the window |
+| pdown_powered.dat, pdown_isolated.dat | as pdown.dat, PON and ISO_ON high into the window: refused |
 | cold_rise.dat | VOUT_OK rises at 2.0 ms with VOUT 1.12 V, READY at 2.3 ms, no fall, VOUT 1.15 V at the end; VOUT_OK 40 mV above half of VOUT near 0.03 V is no rise |
 | cold_rise_hiccup.dat | as cold_rise.dat, VOUT_OK falls once at 2.1 ms and rises again |
 | cold_rise_not_ready.dat | as cold_rise.dat, READY never rises |
