@@ -283,6 +283,8 @@ def _clock_run(directory, header, netlist, vout, vpv, plate_load):
     period = 5e-6
     stop = (SETTLE_PERIODS + AVERAGED_PERIODS + 1) * period
     lines = [f".include {header}", f".include {netlist}",
+             # the kit flops' solver setting of the benches' fixture
+             ".options chgtol=1e-15",
              # sources as in the benches' fixture, with this table's VOUT
              f"VSOURCE source 0 {vpv}", "RSOURCE source vpv 1k",
              f"VRAIL rail 0 {vout}", "VMETER_VOUT rail vout_pin 0", "VMETER_VDDA rail vdda_pin 0",
