@@ -26,7 +26,7 @@ XMHD6 VPD STOP VPM VPM sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 p
 XMHD7 VPD STOP VPM VPM sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * PLATE DRIVERS
-* Five inverters from each ring output, so each plate is the complement of its clock. The NMOS
+* Five inverters from each oscillator output, so each plate is the complement of its clock. The NMOS
 * of every inverter after the first has its body on its gate, in an isolated p-well whose deep
 * n-well sits on VPV: the lower threshold while on makes each plate fall ahead of the other
 * plate's rise. With both plates high the latched stages conduct backwards: with these bodies
@@ -34,8 +34,8 @@ XMHD7 VPD STOP VPM VPM sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 p
 * at most, where the kit's junction model is still exponential.
 
 * PLATE A
-XMPA1 A1 CS_CK VPD VPD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  ; standard Vt: less crowbar current on the ring's slow edges
-XMNA1 A1 CS_CK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; least load on the ring
+XMPA1 A1 CS_CK VPD VPD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  ; standard Vt: less crowbar current
+XMNA1 A1 CS_CK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; least load on the oscillator's output
 XMPA2 A2 A1 VPD VPD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; taper of 2 a stage
 XMNA2 A2 A1 VSS A1 sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMPA3 A3 A2 VPD VPD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -46,8 +46,8 @@ XMPA PLA A4 VPD VPD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=4
 XMNA PLA A4 VSS A4 sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58  ; 2.5 x the PMOS: falls lead rises
 
 * PLATE B
-XMPB1 B1 CS_CKB VPD VPD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  ; standard Vt: less crowbar current on the ring's slow edges
-XMNB1 B1 CS_CKB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; least load on the ring
+XMPB1 B1 CS_CKB VPD VPD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  ; standard Vt: less crowbar current
+XMNB1 B1 CS_CKB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; least load on the oscillator's output
 XMPB2 B2 B1 VPD VPD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; taper of 2 a stage
 XMNB2 B2 B1 VSS B1 sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMPB3 B3 B2 VPD VPD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
