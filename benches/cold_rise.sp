@@ -24,13 +24,34 @@ XDUT vpv vout vout vout 0 clk en vout_ok vout ready vout_ok emmer_lift
 .save v(vout) v(vout_ok) v(ready) v(en) v(vpv)
 
 * The rise stops 40 clock periods after READY rather than at a fixed time, because the cold
-* start's rate spans decades over the corners. 400 ms only bounds a start that never comes.
+* start's rate spans decades over the corners. 400 ms only bounds a start that never comes. The
+* run pauses every simulated millisecond to print its progress, so that a slow corner shows where
+* it stands in run.log.
+.csparam bound=400m
 .control
+let next = 1m
+stop when time > $&next
 stop when v(ready) > 0.8
 tran 10n 400m 0 1u uic
-let ready_at = time[length(time) - 1]
+let now = time[length(time) - 1]
+let ready_now = v(ready)[length(time) - 1]
+while ready_now < 0.8
+  let vout_now = v(vout)[length(time) - 1]
+  let ok_now = v(vout_ok)[length(time) - 1]
+  echo "progress: $&now s, VOUT $&vout_now V, VOUT_OK $&ok_now V"
+  if now >= bound
+    break
+  end
+  delete all
+  let next = now + 1m
+  stop when time > $&next
+  stop when v(ready) > 0.8
+  resume
+  let now = time[length(time) - 1]
+  let ready_now = v(ready)[length(time) - 1]
+end
 delete all
-let stop_at = ready_at + 200u
+let stop_at = now + 200u
 stop when time > $&stop_at
 resume
 let steps = length(time)
