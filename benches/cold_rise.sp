@@ -25,11 +25,11 @@ XDUT vpv vout vout vout 0 clk en vout_ok vout ready vout_ok emmer_lift
 
 * The rise stops 40 clock periods after READY rather than at a fixed time, because the cold
 * start's rate spans decades over the corners. 400 ms only bounds a start that never comes. The
-* run pauses every simulated millisecond to print its progress, so that a slow corner shows where
+* run pauses every 0.25 ms of simulated time to print its progress, so that a slow corner shows where
 * it stands in run.log.
 .csparam bound=400m
 .control
-let next = 1m
+let next = 250u
 stop when time > $&next
 stop when v(ready) > 0.8
 tran 10n 400m 0 1u uic
@@ -43,7 +43,7 @@ while ready_now < 0.8
     break
   end
   delete all
-  let next = now + 1m
+  let next = now + 250u
   stop when time > $&next
   stop when v(ready) > 0.8
   resume

@@ -7,7 +7,7 @@ COLD_CELLS := "dickson_core", "bp_driver", "phase_gen", "iso_switch", "wake_seq"
 .PHONY: coldstart-rise coldstart-floor
 coldstart-rise: deps build/wake_seq.spice layout
 	mkdir -p $(COLD_RUNS)
-	{ cat signoff/emmer_lift.toml; printf '\n[[bench]]\nname = "cold_rise"\ndeck = "benches/cold_rise.sp"\npost = "python3 -m emmer_lift.measure cold_rise"\nminutes = 240\n'; } > $(COLD_RUNS)/cold_rise.toml
+	{ cat signoff/emmer_lift.toml; printf '\n[[bench]]\nname = "cold_rise"\ndeck = "benches/cold_rise.sp"\npost = "python3 -m emmer_lift.measure cold_rise"\nminutes = 1500\n'; } > $(COLD_RUNS)/cold_rise.toml
 	signoff sim $(COLD_RUNS)/cold_rise.toml cold_rise --corner tt,ss_cold,ff_hot --at vdd=0.35 --samples 0 -j 3 --out $(COLD_RUNS)/rise
 	$(PYTHON) scripts/plot_cold_rise.py --runs $(COLD_RUNS)/rise/spec/cold_rise --doc doc
 
