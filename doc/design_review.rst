@@ -370,3 +370,10 @@ crossings come from the runs in doc/crossings.md.
      - run on 8e85dd1 at ss_cold: VOUT 0.445 V at 540 us with VOUT_OK, READY and EN high; 0.5 ms
        after the load VOUT 0.4457 V, VOUT_OK and STOP still high; the measure refused the record
        (VOUT_OK never falls). Open
+   * - SR4
+     - From an empty storage the reference starts slowly: on a 20 mV/ms climb from 0 V, VOUT_OK
+       did not rise before 1.6 V at tt and ss_cold.
+     - medium
+     - Not fixed; the documents state it.
+     - review run of the detector alone
+     - Open (signoff/pending, cold_rise_record)

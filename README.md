@@ -19,8 +19,10 @@ oscillator on VPV (cs_osc) clocks a chain of latched doubler stages (cs_pump) st
 A detector on VOUT (vout_detect) raises VOUT_OK, the chip's power-good, once VOUT has passed its
 rising threshold, and stops the cold start; PON stops it too, so the cold start never runs beside
 the main pump. The detector runs on its own current reference of tens of picoamperes, a
-self-cascode without resistors, so that VOUT_OK follows a real rise and fall within 1.5 ms at
-every corner.
+self-cascode without resistors, so that once that reference has started VOUT_OK follows a real
+rise and fall within 1.5 ms at every corner. From an empty storage the reference starts slowly:
+on a climb from 0 V at 20 mV/ms, VOUT_OK does not rise before VOUT reaches 1.6 V at tt and
+ss_cold, and the cold start keeps pumping meanwhile.
 
 ```
                                                     VPV (0.35..0.45 V through 1 kohm)
@@ -152,7 +154,7 @@ cold_rise_record):
 The cold start pumps from 0 V at every corner and VOUT_OK rises once, with no fall through the
 hand-over. That detector's VOUT_OK came 0.09 to 0.35 V above the static V_on, lagging by
 milliseconds (DR27, DR28); the rebuilt one rises at most 21 mV above V_on on the vok_ramps climb at
-20 mV/ms, the cold start's rate at ss_cold. From VOUT_OK to 200 us after
+20 mV/ms, the cold start's rate at ss_cold, which starts from a detector settled at 0.9 V. From VOUT_OK to 200 us after
 READY, VOUT falls by 65 to 86 mV on the 1 nF, the wake-up's draw among it (wake_charge, pending),
 which leaves VOUT 0.09 V above V_off at ff_hot. The ss_cold run ran at raised priority.
 

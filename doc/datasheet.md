@@ -28,7 +28,8 @@ clock gate is a latch cleared by RESET_N, so that CKG is low in reset.
 The sequencer starts the clock first and closes the output's isolation switch one CKG cycle after
 PON (ISO_ON), so that the core begins to fill from VPV before it meets the storage.
 
-The macro starts from an empty storage by itself. A current-starved three-stage ring oscillator on
+The macro starts from an empty storage by itself, and VOUT_OK then comes late (see "Start-up"
+under "Power-good (VOUT_OK)"). A current-starved three-stage ring oscillator on
 VPV (cs_osc) clocks a chain of four latched (cross-coupled) doubler stages (cs_pump, with its
 own plate drivers on VPV) straight into VOUT, with no part of the main pump awake. A detector on
 VOUT (vout_detect: a divider of thirteen equal diodes against the threshold difference of
@@ -416,9 +417,14 @@ output chain's, not the divider's.
 
 **Start-up.** The reference starts from VOUT = 0: a start-up pulls the mirror's diode down
 while three copies of the reference's current are below an lvt leakage, and lets go once they
-exceed it. The vok bench starts from 0 V at every corner and over the 8 mismatch samples. In the
-benches that start by `uic` at a held VOUT the reference starts from zero and settles within
-their records (doc/design-notes.md, "The power-good that reacts").
+exceed it. The vok bench starts it from 0 V on its slow ramp (20 mV/ms to 0.9 V, then 31 mV/s),
+at every corner and over the 8 mismatch samples. Once the start-up lets go, the reference
+settles slowly, on the picoamperes that charge its node BG. On a climb from 0 V at 20 mV/ms,
+the cold start's rate at ss_cold, VOUT_OK did not rise before VOUT reached 1.6 V at tt and
+ss_cold. The cold start pumps on meanwhile, and with VPV at 0.45 V it still pushed current into a
+storage held at 1.6 V at both corners, so a storage rising from empty can be carried past the top
+of its range before VOUT_OK rises (review runs of the detector alone from every node at 0 V, VPV
+0.40 V through 1 kohm, PON low, and of the cold start at 1.6 V; not benches of the project).
 
 **A fast brown-out leaves VOUT_OK high (not fixed).** Below about 0.7 V the reference cannot
 run, so the comparator loses its bias and the output chain keeps its state. A fall faster than

@@ -709,7 +709,7 @@ cold start pumped through the record. Removing `uic` from pdown was tried: the o
 failed at ss_cold (source stepping failed) and the sequencer's VDDD current moved from 1.70 to
 4.01 nA at tt, so it was not kept. *Fix:* the fixture starts the detector as it rests on a storage
 that has passed V_on: the output chain high and the divider at k/12 of VOUT (benches/fixture.inc).
-The reference still starts from zero, so its start-up and settling are in every record: pdown
+The reference still starts from zero, so its start-up is in every record: pdown
 read 0.871, 0.710 and 1.967 nA at tt, ss_cold and ff_hot with VOUT_OK and STOP at VOUT through the
 record, the detector drawing 0.73, 0.59 and 1.50 nA at its end (scratch copy with the meter). A
 copy of the old bench run to 3 ms at ff_hot, with the old start-up, read 5.6 nA over 150..200 us
@@ -728,6 +728,20 @@ offset.
 Adding devices to the detector changes which mismatch draw each device of the macro takes in a
 given sample, so the samples of this run are not those of the run before the start-up's change
 (then 1.098 to 1.142 V for the rising threshold).
+
+**VOUT_OK from an empty storage.** *What failed:* the README and the datasheet said that VOUT_OK
+follows a real rise within 1.5 ms at every corner and that the reference settles within the
+records of the benches that start by `uic`. A review run of the detector alone, every node from
+0 V, VOUT climbing at 20 mV/ms to 1.6 V and held, VPV 0.40 V through 1 kohm, PON low (VOUT_OK on
+10 fF, STOP on 0.6 pF, gmin 1e-15 S, Gear), saw VOUT_OK rise only tens of milliseconds after the
+climb had ended at tt, and not within 0.3 s at ss_cold; with VPV at 0.45 V the cold start still
+pushed current into a storage held at 1.6 V at both corners. At ff_hot the detector's current at
+the end of pdown's 200 us record is still well below its settled value (1.50 nA against the vok
+bench's 1.97 nA above). *Cause:* once the start-up lets go, BG creeps up on the reference's own
+picoamperes. vok_ramps climbs from a detector settled at 0.9 V, and the vok bench's ramp gives it
+seconds, so no bench saw it. *Fix:* none in the circuit yet; the README, the datasheet, the
+fixture's comment and signoff/pending (cold_rise_record) now say what holds. pdown's figure at
+ff_hot may read low by the reference's unsettled part; the locked limit is 10 nA.
 
 ## The records of VOUT_OK under disturbance
 
