@@ -19,6 +19,7 @@ VOK_COLUMNS = ("vout", "vok", "stop", "vidle", "idet")
 VOK_RAMPS_COLUMNS = ("vout", "vok", "stop", "drain")
 COLD_RISE_COLUMNS = ("vout", "vout_ok", "ready")
 VOK_DIP_COLUMNS = ("vout", "vok", "stop", "dip")
+VOK_HELD_COLUMNS = ("vout", "vok", "stop", "hold")
 BROWNOUT_COLUMNS = ("vout", "vout_ok", "ready", "en", "reset_n", "pon", "stop", "load")
 COLDSTART_COLUMNS = ("cs_ck", "stop", "vpv", "ipv", "iring", "idrive", "iout", "steps")
 COLD_START_OUTPUT = ("cs_ivout",)
@@ -661,6 +662,38 @@ def vok_dip(directory):
     }
 
 
+def vok_held(directory):
+    """VOUT_OK and STOP from the top of a rise past V_on through the descent to a held VOUT and the
+    hold: the samples of that window in which either is not above VOUT / 2, the least VOUT_OK / VOUT
+    and the least VOUT there."""
+    path = directory / "vok_held.dat"
+    table = load_table(path, VOK_HELD_COLUMNS)
+    with _about(path):
+        time, vout, hold = table["time"], table["vout"], table["hold"]
+        starts = rising_crossings(time, hold, 0.5)
+        if len(starts) == 0:
+            raise MeasureError("the hold marker never rises through 0.5 V")
+        start = starts[0]
+        rises = half_rail_edges(time, vout, table["vok"])[0]
+        if len(rises) == 0 or rises[0] >= start:
+            raise MeasureError("VOUT_OK never rises through VOUT/2 before the descent")
+
+        inside = (time >= start) & (hold < 1.5)
+        low = (table["vok"] <= vout / 2) | (table["stop"] <= vout / 2)
+        count = int(np.count_nonzero(low & inside))
+        if count == 0 and hold[-1] < 1.5:
+            raise MeasureError(f"the record ends at {time[-1] * 1e3:.6g} ms, before the hold has run "
+                               "its length, with VOUT_OK and STOP high")
+        if not np.any(inside):
+            raise MeasureError("no sample inside the hold")
+        ratio = table["vok"][inside] / vout[inside]
+    return {
+        "vok_held_low": count,
+        "vok_held_ratio_min": ratio.min(),
+        "vok_held_level_v": vout[inside].min(),
+    }
+
+
 def brownout(directory):
     """A load that outruns the pump on 1 nF: VOUT at the load's start, its least value and where
     VOUT_OK falls, the time from the load's end to VOUT_OK's rise again and VOUT there, the time
@@ -812,7 +845,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m emmer_lift.measure",
                                      description="Figures of the emmer-lift benches from their wrdata files.")
     parser.add_argument("mode", choices=("steady", "core", "reuse", "wakeup", "pdown", "runt", "vok",
-                                         "vok_ramps", "cold_rise", "coldstart", "backflow", "vok_dip", "brownout"))
+                                         "vok_ramps", "cold_rise", "coldstart", "backflow", "vok_dip", "vok_held",
+                                         "brownout"))
     parser.add_argument("--dir", type=Path, help="folder of the data files (default $SIGNOFF_DIR)")
     parser.add_argument("--settle", type=_count,
                         help=f"cycles skipped before the window (15; coldstart {COLD_SETTLE})")
@@ -851,6 +885,8 @@ def main(argv=None):
             figures = cold_rise(directory)
         elif args.mode == "vok_dip":
             figures = vok_dip(directory)
+        elif args.mode == "vok_held":
+            figures = vok_held(directory)
         elif args.mode == "brownout":
             figures = brownout(directory)
         elif args.mode == "coldstart":

@@ -924,6 +924,51 @@ def test_cli_vok_dip_rejects_missing_file(tmp_path):
     assert_refused(run("vok_dip", tmp_path), "vok_dip.dat: no such file")
 
 
+# VOUT_OK THROUGH A HELD LEVEL
+
+@pytest.mark.parametrize("name, low, ratio", [
+    ("vok_held", 0, 0.8),
+    ("vok_held_falls", 2, 0.0),
+    ("vok_held_stop_falls", 2, 0.8),    # STOP low with VOUT_OK high: counted all the same
+])
+def test_cli_vok_held(tmp_path, name, low, ratio):
+    result = run("vok_held", copy_cases(tmp_path, vok_held=name))
+    assert figures(result) == pytest.approx({
+        "vok_held_low": low, "vok_held_ratio_min": ratio, "vok_held_level_v": 1.00,
+    }, abs=1e-6)
+
+
+def test_cli_vok_held_fall_in_the_descent(tmp_path):
+    result = run("vok_held", copy_cases(tmp_path, vok_held="vok_held_descent"))
+    assert figures(result) == pytest.approx({
+        "vok_held_low": 2, "vok_held_ratio_min": 0.0, "vok_held_level_v": 1.1425,
+    }, abs=1e-6)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("vok_held_never", "VOUT_OK never rises through VOUT/2 before the descent"),
+    ("vok_held_short", "the record ends at 30 ms, before the hold has run its length"),
+])
+def test_cli_vok_held_refuses(tmp_path, name, message):
+    assert_refused(run("vok_held", copy_cases(tmp_path, vok_held=name)), f"vok_held.dat: {message}")
+
+
+@pytest.mark.parametrize("change, message", [
+    (text_in("vok", row=5), "not a number: 'abc'"),
+    (cut_short(row=5), "4 values under 5 names"),
+    (dropped("stop"), "missing column stop"),
+    (dropped("hold"), "missing column hold"),
+    (zeroed("hold"), "the hold marker never rises"),
+])
+def test_cli_vok_held_rejects_garbled_record(tmp_path, change, message):
+    rewrite(copy_cases(tmp_path, vok_held="vok_held") / "vok_held.dat", change)
+    assert_refused(run("vok_held", tmp_path), message)
+
+
+def test_cli_vok_held_rejects_missing_file(tmp_path):
+    assert_refused(run("vok_held", tmp_path), "vok_held.dat: no such file")
+
+
 # BROWN-OUT
 
 BROWNOUT_FIGURES = {

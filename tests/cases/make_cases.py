@@ -430,6 +430,32 @@ def vok_dip_case(spans, sag=0.7):
     return signals, DIP[0][-1]
 
 
+# VOUT_OK THROUGH A HELD LEVEL (from 0.85 V up to 1.3 V at 10 ms, held to 20 ms, down to 1.00 V
+# at 22 ms, held to 42 ms; the record runs 10 us past the hold)
+DESCENT_AT, HELD_AT, HELD_END = 20 * MS, 22 * MS, 42 * MS
+HELD = ([0, 10 * MS, 20 * MS, HELD_AT, HELD_END + 10_000], [0.85, 1.3, 1.3, 1.00, 1.00])
+HELD_RISE = 4_666_667       # VOUT passes 1.06 V on the climb
+
+
+def vok_held_case(ok_fall=None, stop_fall=None, end=HELD[0][-1], rise=HELD_RISE, sag=0.8):
+    """VOUT on HELD; VOUT_OK at VOUT from rise (never, for None) to ok_fall, and STOP from rise to
+    stop_fall (after the record, for None); 3 ms into the hold VOUT_OK sags to sag x VOUT.
+    The hold marker steps to 1 V as the descent starts and to 2 V as the hold ends; the record ends
+    at end."""
+    def gate(fall):
+        if rise is None:
+            return constant(0.0)
+        return pulses([(rise, HELD[0][-1] + MS if fall is None else fall)], 1.0)
+    droop = ([0, HELD_AT + MS, HELD_AT + 3 * MS, HELD_AT + 5 * MS], [1.0, 1.0, sag, 1.0])
+    signals = {
+        "vout": HELD,
+        "vok": on_rail(droop, on_rail(gate(ok_fall), HELD)),
+        "stop": on_rail(gate(stop_fall), HELD),
+        "hold": ([0, DESCENT_AT, DESCENT_AT + 1, HELD_END, HELD_END + 1], [0.0, 0.0, 1.0, 1.0, 2.0]),
+    }
+    return signals, end
+
+
 # BROWN-OUT (VOUT held at 1.15 V to 200 us; the load from 200 to 400 us takes it to 1.04 V at
 # 300 us, where VOUT_OK falls, and to 0.85 V at 400 us; the cold start brings it to 1.13 V at
 # 1.4 ms, where VOUT_OK rises, the wake takes it to 1.10 V at 1.5 ms and it ends at 1.12 V)
@@ -503,6 +529,7 @@ COLDSTART_NAMES = "cs_ck stop vpv ipv iring idrive iout steps"
 BACKFLOW_NAMES = "clk en vout vpv iso_on stop cs_ck cs_ivout steps"
 PDOWN_NAMES = "clk ivout iseq vck pon iso_on vout cs_ivout"
 VOK_DIP_NAMES = "vout vok stop dip"
+VOK_HELD_NAMES = "vout vok stop hold"
 BROWNOUT_NAMES = "vout vout_ok ready en reset_n pon stop load"
 
 CASES = {
@@ -549,6 +576,12 @@ CASES = {
     "vok_dip_falls": (vok_dip_case([(DIP_RISE, DIP_AT + 5000), (DIP_AT + 200_000, None)]), VOK_DIP_NAMES),
     "vok_dip_never": (vok_dip_case([]), VOK_DIP_NAMES),
     "vok_dip_late": (vok_dip_case([(DIP_AT + 200_000, None)]), VOK_DIP_NAMES),
+    "vok_held": (vok_held_case(), VOK_HELD_NAMES),
+    "vok_held_falls": (vok_held_case(ok_fall=30 * MS, stop_fall=30 * MS, end=30 * MS + 50_000), VOK_HELD_NAMES),
+    "vok_held_stop_falls": (vok_held_case(stop_fall=30 * MS, end=30 * MS + 50_000), VOK_HELD_NAMES),
+    "vok_held_never": (vok_held_case(rise=None), VOK_HELD_NAMES),
+    "vok_held_short": (vok_held_case(end=30 * MS), VOK_HELD_NAMES),
+    "vok_held_descent": (vok_held_case(ok_fall=21 * MS, stop_fall=21 * MS, end=21 * MS + 50_000), VOK_HELD_NAMES),
     "brownout": (brownout_case(), BROWNOUT_NAMES),
     "brownout_no_fall": (brownout_case(ok_spans=(), ready_again=None,
                                        vout=(BROWN[0], [1.15, 1.15, 1.10, 1.08, 1.13, 1.10, 1.12])),

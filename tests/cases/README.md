@@ -83,6 +83,12 @@ rises in the 20 ns before the dip; VOUT_OK sits at VOUT while high, and STOP wit
 | vok_dip_falls.dat | as vok_dip.dat, VOUT_OK falls 5 us into the dip and rises again 0.2 ms after it starts: 1 fall, least ratio 0 |
 | vok_dip_never.dat | VOUT_OK never rises: refused |
 | vok_dip_late.dat | VOUT_OK rises only 0.2 ms after the dip starts: refused |
+| vok_held.dat | VOUT_OK and STOP rise at 1.06 V on the climb and stay high through the descent from 20 ms and the hold at 1.00 V from 22 to 42 ms; 3 ms into it VOUT_OK sags to 0.8 of VOUT: no low sample, least ratio 0.8, level 1.00 V |
+| vok_held_falls.dat | as vok_held.dat, VOUT_OK and STOP fall at 30 ms and the record ends 50 us later: the two samples after the fall are low |
+| vok_held_stop_falls.dat | as vok_held_falls.dat with VOUT_OK high: STOP alone is low in the same two samples |
+| vok_held_never.dat | VOUT_OK never rises: refused |
+| vok_held_short.dat | as vok_held.dat, the record ends at 30 ms with VOUT_OK high: refused |
+| vok_held_descent.dat | as vok_held_falls.dat, the fall at 21 ms in the descent from 1.3 V (VOUT 1.15 V) and the record's end 50 us later (1.1425 V): two low samples, least VOUT 1.1425 V |
 
 The brown-out records hold VOUT at 1.15 V to 200 us; the load marker is 1 from 200 to 400 us,
 while VOUT falls to 1.04 V at 300 us and 0.85 V at 400 us; VOUT then climbs to 1.13 V at 1.4 ms,
