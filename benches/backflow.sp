@@ -39,9 +39,9 @@ CVOUT_OK vout_ok 0 10f
 
 * The detector's divider starts split on the starting VOUT, as in the other benches; every other
 * node starts discharged, the cold start's as on an empty storage and the main pump's as after it.
-.ic v(xdut.xdetect.t1)={1*start/13} v(xdut.xdetect.t2)={2*start/13} v(xdut.xdetect.t3)={3*start/13} v(xdut.xdetect.t4)={4*start/13}
-+ v(xdut.xdetect.t5)={5*start/13} v(xdut.xdetect.t6)={6*start/13} v(xdut.xdetect.t7)={7*start/13} v(xdut.xdetect.t8)={8*start/13}
-+ v(xdut.xdetect.t9)={9*start/13} v(xdut.xdetect.t10)={10*start/13} v(xdut.xdetect.t11)={11*start/13} v(xdut.xdetect.t12)={12*start/13}
+.ic v(xdut.xdetect.t1)={1*start/11} v(xdut.xdetect.t2)={2*start/11} v(xdut.xdetect.t3)={3*start/11} v(xdut.xdetect.t4)={4*start/11}
++ v(xdut.xdetect.t5)={5*start/11} v(xdut.xdetect.t6)={6*start/11} v(xdut.xdetect.t7)={7*start/11} v(xdut.xdetect.t8)={8*start/11}
++ v(xdut.xdetect.t9)={9*start/11} v(xdut.xdetect.t10)={10*start/11}
 
 .save v(clk) v(en) v(rail) v(vpv) v(xdut.iso_on) v(xdut.stop) v(xdut.cs_ck) i(v.xdut.xcspump.vmeter_out)
 

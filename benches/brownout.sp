@@ -55,16 +55,14 @@ XDUT vpv vout vout vout 0 clk en reset_n vout ready vout_ok emmer_lift
 + v(xdut.xcore.a2)={vdd+stage_step} v(xdut.xcore.b2)={vdd+stage_step}
 + v(xdut.xcore.a3)={vdd+2*stage_step} v(xdut.xcore.b3)={vdd+2*stage_step}
 + v(xdut.xcore.a4)={vout} v(xdut.xcore.b4)={vout}
-* The detector in its high state, as after a rise: VOUT at 1.15 V lies above V_off at every
-* corner (1.045, 0.994 and 1.103 V, vok bench, schematic) but below V_on at ff_hot (1.199 V), so
-* the high state is the one it holds. OK_B low closes the hysteresis switch: the taps are k/12 of
-* VOUT.
+* The detector in its high state, as after a rise: VOUT at 1.15 V lies above V_on at every
+* corner. OK_B low closes the hysteresis switch: the taps are k/10 of VOUT.
 .ic v(vout)={vout} v(xdut.xdetect.cmp_b)=0 v(xdut.xdetect.ok_i)={vout} v(xdut.xdetect.ok_b)=0
 + v(vout_ok)={vout} v(xdut.xdetect.stop_b)=0 v(xdut.stop)={vout}
-.ic v(xdut.xdetect.t1)={1*vout/12} v(xdut.xdetect.t2)={2*vout/12} v(xdut.xdetect.t3)={3*vout/12}
-+ v(xdut.xdetect.t4)={4*vout/12} v(xdut.xdetect.t5)={5*vout/12} v(xdut.xdetect.t6)={6*vout/12}
-+ v(xdut.xdetect.t7)={7*vout/12} v(xdut.xdetect.t8)={8*vout/12} v(xdut.xdetect.t9)={9*vout/12}
-+ v(xdut.xdetect.t10)={10*vout/12} v(xdut.xdetect.t11)={11*vout/12} v(xdut.xdetect.t12)={vout}
+.ic v(xdut.xdetect.t1)={1*vout/10} v(xdut.xdetect.t2)={2*vout/10} v(xdut.xdetect.t3)={3*vout/10}
++ v(xdut.xdetect.t4)={4*vout/10} v(xdut.xdetect.t5)={5*vout/10} v(xdut.xdetect.t6)={6*vout/10}
++ v(xdut.xdetect.t7)={7*vout/10} v(xdut.xdetect.t8)={8*vout/10} v(xdut.xdetect.t9)={9*vout/10}
++ v(xdut.xdetect.t10)={vout}
 
 * chgtol 1 fC for the kit flops and gmin 1e-15 S for the detector, as in cold_rise.sp.
 .options chgtol=1e-15 gmin=1e-15

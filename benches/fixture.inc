@@ -44,15 +44,15 @@ CVOUT_OK vout_ok 0 10f
 * THE DETECTOR
 * It starts as it rests on a storage that has passed V_on: its output chain high (VOUT_OK and STOP
 * at VOUT, so the cold start is stopped as in a running chip) and its divider split with the top
-* element shorted by the hysteresis switch, k/12 of VOUT. From zero the divider's 1.8 pF charged
+* element shorted by the hysteresis switch, k/10 of VOUT. From zero the divider's 1.8 pF charged
 * on picoamperes for longer than a record and added some 10 nA to the sleep current at ff_hot; and
 * its current reference, which `uic` starts at zero, takes up to milliseconds at ss_cold to bias
 * the comparator, so a chain left to decide from zero kept STOP low and the cold start pumped into
 * VOUT through pdown's record at tt. The reference still starts from zero here, so every record
 * carries its start-up; at ff_hot it is still settling when pdown's record ends.
-.ic v(xdut.xdetect.t1)={1*vout/12} v(xdut.xdetect.t2)={2*vout/12} v(xdut.xdetect.t3)={3*vout/12} v(xdut.xdetect.t4)={4*vout/12}
-+ v(xdut.xdetect.t5)={5*vout/12} v(xdut.xdetect.t6)={6*vout/12} v(xdut.xdetect.t7)={7*vout/12} v(xdut.xdetect.t8)={8*vout/12}
-+ v(xdut.xdetect.t9)={9*vout/12} v(xdut.xdetect.t10)={10*vout/12} v(xdut.xdetect.t11)={11*vout/12} v(xdut.xdetect.t12)={vout}
+.ic v(xdut.xdetect.t1)={1*vout/10} v(xdut.xdetect.t2)={2*vout/10} v(xdut.xdetect.t3)={3*vout/10} v(xdut.xdetect.t4)={4*vout/10}
++ v(xdut.xdetect.t5)={5*vout/10} v(xdut.xdetect.t6)={6*vout/10} v(xdut.xdetect.t7)={7*vout/10} v(xdut.xdetect.t8)={8*vout/10}
++ v(xdut.xdetect.t9)={9*vout/10} v(xdut.xdetect.t10)={vout}
 + v(xdut.xdetect.cmp)={vout} v(xdut.xdetect.cmp_b)=0 v(xdut.xdetect.ok_i)={vout} v(xdut.xdetect.ok_b)=0
 + v(vout_ok)={vout} v(xdut.xdetect.stop_b)=0 v(xdut.stop)={vout} v(xdut.xdetect.hold)=0
 

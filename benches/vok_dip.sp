@@ -6,11 +6,8 @@ emmer-lift vok_dip: VOUT_OK through a 50 mV, 10 us dip of a held VOUT at {level}
 * vok_ramps.sp) to 1.3 V, above V_on at every corner, so that VOUT_OK rises; it holds there 2 ms,
 * comes down at 0.1 V/ms to {level} and holds 2 ms, so that the detector has settled at the level.
 * Then the dip: down 50 mV in 1 us, 10 us there, back up in 1 us, and 2.5 ms more at the level.
-* {level} is 1.10 V, the level the issue names. The static falling threshold V_off (vok bench,
-* schematic) is 1.045 V at tt, 0.994 V at ss_cold and 1.103 V at ff_hot: at ff_hot 1.10 V is
-* itself below V_off, so VOUT_OK would fall in the hold and not in the dip. There the record is
-* taken from 1.15 V (make vok-dip sets level per corner); its dip's floor, 1.10 V, is then 3 mV
-* below V_off for 10 us.
+* {level} is 1.10 V, the wake-up row's storage level, above the static falling threshold V_off at
+* every corner.
 .param level=1.10 depth=0.05 width=10u edge=1u
 .param hold=1m rise_rate=20 fall_rate=100 top=1.3
 .param top_at={hold+(top-0.9)/rise_rate}

@@ -1,51 +1,49 @@
 .subckt vout_detect VOUT VPV PON VOUT_OK STOP VSS
 
 * DIVIDER
-* Thirteen equal diodes carry one current, so each takes VOUT/13 at every corner. Each sits in
+* Eleven equal diodes carry one current, so each takes VOUT/11 at every corner. Each sits in
 * its own isolated p-well with its body on its source, so that no body effect skews the split.
-* lvt at W 4, L 4: VOUT/13 still passes about 0.7 pA at ss_cold and 1.0 V and about 0.3 nA at
-* ff_hot and 1.6 V, so at ss_cold the split takes 13 to 70 ms to settle (DR28); its area keeps
-* the taps' mismatch small.
-XD1 T1 T1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XD2 T2 T2 T1 T1 sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XD3 T3 T3 T2 T2 sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XD4 T4 T4 T3 T3 sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XD5 T5 T5 T4 T4 sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XD6 T6 T6 T5 T5 sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XD7 T7 T7 T6 T6 sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XD8 T8 T8 T7 T7 sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XD9 T9 T9 T8 T8 sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XD10 T10 T10 T9 T9 sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XD11 T11 T11 T10 T10 sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XD12 T12 T12 T11 T11 sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XD13 VOUT VOUT T12 T12 sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* lvt at W 4, L 12: against L 4 the long elements cut the detector's current at ff_hot and 1.6 V
+* from 2.44 to 1.92 nA (detector alone), and their area keeps the taps' mismatch small. At ss_cold
+* an element passes under a picoampere, so the split takes well over 10 ms to settle (DR28).
+XD1 T1 T1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XD2 T2 T2 T1 T1 sky130_fd_pr__nfet_01v8_lvt w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XD3 T3 T3 T2 T2 sky130_fd_pr__nfet_01v8_lvt w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XD4 T4 T4 T3 T3 sky130_fd_pr__nfet_01v8_lvt w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XD5 T5 T5 T4 T4 sky130_fd_pr__nfet_01v8_lvt w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XD6 T6 T6 T5 T5 sky130_fd_pr__nfet_01v8_lvt w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XD7 T7 T7 T6 T6 sky130_fd_pr__nfet_01v8_lvt w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XD8 T8 T8 T7 T7 sky130_fd_pr__nfet_01v8_lvt w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XD9 T9 T9 T8 T8 sky130_fd_pr__nfet_01v8_lvt w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XD10 T10 T10 T9 T9 sky130_fd_pr__nfet_01v8_lvt w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XD11 VOUT VOUT T10 T10 sky130_fd_pr__nfet_01v8_lvt w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * COMPENSATION
 * A MIM capacitor across each element makes the split capacitive on any ramp faster than the
-* elements settle, and equal to the resistive one: 1 pF an element (about 7 times the element's
-* own 136 fF). The pair's gates load T3 and T4; each capacitor above a loaded tap is larger by
-* the tap's index times its load, C(k+1) = C(k) + k x C(tap k), so that every element keeps
-* VOUT/13 on a ramp. The load, 16 fF a tap, is the value for which a 1 V/ms ramp from a settled
-* 0.9 V moves T4 - T3 by 1/13 of the step within 1 % at tt, ss_cold and ff_hot (scratch runs);
-* without the taper it fell 6 % short, and 50 % error in the load moves the step 2.5 %.
-XCD1 T1 VSS sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36     ; 1.00 pF
-XCD2 T2 T1 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36      ; 1.00 pF
-XCD3 T3 T2 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36      ; 1.00 pF
-XCD4 T4 T3 sky130_fd_pr__cap_mim_m3_1 w=22.89 l=22.89      ; 1.00 pF + 3 x 16 fF
-XCD5 T5 T4 sky130_fd_pr__cap_mim_m3_1 w=23.58 l=23.58      ; + 4 x 16 fF more
-XCD6 T6 T5 sky130_fd_pr__cap_mim_m3_1 w=23.58 l=23.58
-XCD7 T7 T6 sky130_fd_pr__cap_mim_m3_1 w=23.58 l=23.58
-XCD8 T8 T7 sky130_fd_pr__cap_mim_m3_1 w=23.58 l=23.58
-XCD9 T9 T8 sky130_fd_pr__cap_mim_m3_1 w=23.58 l=23.58
-XCD10 T10 T9 sky130_fd_pr__cap_mim_m3_1 w=23.58 l=23.58
-XCD11 T11 T10 sky130_fd_pr__cap_mim_m3_1 w=23.58 l=23.58
-XCD12 T12 T11 sky130_fd_pr__cap_mim_m3_1 w=23.58 l=23.58
-XCD13 VOUT T12 sky130_fd_pr__cap_mim_m3_1 w=23.58 l=23.58
+* elements settle, and equal to the resistive one: 1 pF an element, beside the element's own gate
+* capacitance, which is the same in every element. The pair's gates load T2 and T3; each
+* capacitor above a loaded tap is larger by the tap's index times its load,
+* C(k+1) = C(k) + k x C(tap k), so that every element keeps VOUT/11 on a ramp. The loads, 16 fF on T2 and 15 fF on T3 (half a femtofarad a square micron
+* of gate: the pair's gate-source charge mostly follows CS, which follows the taps), make a 1 V/ms
+* ramp from a settled 0.9 V move T3 - T2 by 1/11 of the step within 0.3 % at ss_cold, where the
+* split is purely capacitive; at tt and ff_hot, where the elements conduct within the ramp, the
+* step comes 2.9 % long (detector alone).
+XCD1 T1 VSS sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36      ; 1.000 pF
+XCD2 T2 T1 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36      ; 1.000 pF
+XCD3 T3 T2 sky130_fd_pr__cap_mim_m3_1 w=22.72 l=22.72      ; 1.032 pF
+XCD4 T4 T3 sky130_fd_pr__cap_mim_m3_1 w=23.21 l=23.21      ; 1.077 pF
+XCD5 T5 T4 sky130_fd_pr__cap_mim_m3_1 w=23.21 l=23.21      ; 1.077 pF
+XCD6 T6 T5 sky130_fd_pr__cap_mim_m3_1 w=23.21 l=23.21      ; 1.077 pF
+XCD7 T7 T6 sky130_fd_pr__cap_mim_m3_1 w=23.21 l=23.21      ; 1.077 pF
+XCD8 T8 T7 sky130_fd_pr__cap_mim_m3_1 w=23.21 l=23.21      ; 1.077 pF
+XCD9 T9 T8 sky130_fd_pr__cap_mim_m3_1 w=23.21 l=23.21      ; 1.077 pF
+XCD10 T10 T9 sky130_fd_pr__cap_mim_m3_1 w=23.21 l=23.21      ; 1.077 pF
+XCD11 VOUT T10 sky130_fd_pr__cap_mim_m3_1 w=23.21 l=23.21      ; 1.077 pF
 
 * HYSTERESIS
-* Once VOUT_OK is high this switch shorts the top element: the taps become k/12 of VOUT, so the
-* falling threshold is 12/13 of the rising one.
-XH T12 OK_B VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Once VOUT_OK is high this switch shorts the top element: the taps become k/10 of VOUT, so the
+* falling threshold is 10/11 of the rising one.
+XH T10 OK_B VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * BIAS
 * A self-biased current reference without resistors (a self-cascode reference, after Camacho-Galeano,
@@ -138,46 +136,56 @@ XSUN SUN SUNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=
 XBSI BPD SUN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     ; L 4: little leakage into BPD once off
 
 * COMPARATOR
-* The pair weighs T4 on nfet_01v8 against T3 on nfet_01v8_lvt, so it balances where VOUT/13
-* equals the threshold difference of the two flavours. At L 1 um that difference is 82, 87 and
-* 93 mV at ss, tt and ff and moves under 1 mV over 0..70 C and over five decades of current, so
-* the tail's spread over the corners leaves the threshold alone. W 1 um: the difference was
-* taken at that width, and a single W 2 um pair moved the thresholds apart over the corners.
-* The divider multiplies the pair's offset by 13: with one device a side, 8 mismatch samples at
-* tt put the rising threshold anywhere from 0.76 V to above 1.4 V. Each side is therefore sixteen
-* W 1 um devices in parallel, each with its own mismatch draw.
-XS0 PAIR_S T4 CS CS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS1 PAIR_S T4 CS CS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS2 PAIR_S T4 CS CS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS3 PAIR_S T4 CS CS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS4 PAIR_S T4 CS CS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS5 PAIR_S T4 CS CS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS6 PAIR_S T4 CS CS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS7 PAIR_S T4 CS CS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS8 PAIR_S T4 CS CS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS9 PAIR_S T4 CS CS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS10 PAIR_S T4 CS CS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS11 PAIR_S T4 CS CS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS12 PAIR_S T4 CS CS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS13 PAIR_S T4 CS CS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS14 PAIR_S T4 CS CS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS15 PAIR_S T4 CS CS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XL0 PAIR_L T3 CS CS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XL1 PAIR_L T3 CS CS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XL2 PAIR_L T3 CS CS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XL3 PAIR_L T3 CS CS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XL4 PAIR_L T3 CS CS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XL5 PAIR_L T3 CS CS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XL6 PAIR_L T3 CS CS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XL7 PAIR_L T3 CS CS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XL8 PAIR_L T3 CS CS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XL9 PAIR_L T3 CS CS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XL10 PAIR_L T3 CS CS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XL11 PAIR_L T3 CS CS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XL12 PAIR_L T3 CS CS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XL13 PAIR_L T3 CS CS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XL14 PAIR_L T3 CS CS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XL15 PAIR_L T3 CS CS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The pair weighs T3 on nfet_01v8 against T2 on nfet_01v8_lvt, so it balances where VOUT/11 equals
+* the difference of the two sides' gate voltages at equal current: VOUT_OK rises at 11 times that
+* difference and falls at 10 times it. The falling threshold must lie between 0.93 V and the
+* storage range's 1.0 V at every corner, so the difference has to hold within about 1.5 % over
+* process and 0..70 C. Equal W 1 um, L 1 um devices differ by 82 to 92 mV from ss to ff (12 %).
+* With the lvt side at W 4 um the two flavours' narrow-width terms cancel most of that, and the
+* ratio of the device counts sets the level: thirty W 1 um nfet_01v8 devices against eight W 4 um
+* lvt devices put the falling threshold between 0.962 V (ss, 70 C) and 0.986 V (ff, 0 C) over ss,
+* tt and ff at 0, 27 and 70 C (detector alone). On T3 and T4 the nfet side kept only 35 mV of
+* drain voltage at sf, where the pfet mirror's gate voltage takes most of VOUT, and VOUT_OK
+* chattered; one tap lower every corner keeps about 0.1 V. The divider multiplies the pair's
+* offset by 11, so each side is many devices, each with its own mismatch draw.
+XS0 PAIR_S T3 CS CS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS1 PAIR_S T3 CS CS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS2 PAIR_S T3 CS CS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS3 PAIR_S T3 CS CS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS4 PAIR_S T3 CS CS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS5 PAIR_S T3 CS CS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS6 PAIR_S T3 CS CS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS7 PAIR_S T3 CS CS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS8 PAIR_S T3 CS CS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS9 PAIR_S T3 CS CS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS10 PAIR_S T3 CS CS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS11 PAIR_S T3 CS CS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS12 PAIR_S T3 CS CS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS13 PAIR_S T3 CS CS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS14 PAIR_S T3 CS CS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS15 PAIR_S T3 CS CS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS16 PAIR_S T3 CS CS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS17 PAIR_S T3 CS CS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS18 PAIR_S T3 CS CS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS19 PAIR_S T3 CS CS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS20 PAIR_S T3 CS CS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS21 PAIR_S T3 CS CS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS22 PAIR_S T3 CS CS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS23 PAIR_S T3 CS CS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS24 PAIR_S T3 CS CS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS25 PAIR_S T3 CS CS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS26 PAIR_S T3 CS CS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS27 PAIR_S T3 CS CS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS28 PAIR_S T3 CS CS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS29 PAIR_S T3 CS CS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XL0 PAIR_L T2 CS CS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XL1 PAIR_L T2 CS CS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XL2 PAIR_L T2 CS CS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XL3 PAIR_L T2 CS CS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XL4 PAIR_L T2 CS CS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XL5 PAIR_L T2 CS CS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XL6 PAIR_L T2 CS CS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XL7 PAIR_L T2 CS CS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Cascodes hold both drains at one level; without them the balance moved with CMP by 16 mV/V of
 * drain voltage (DIBL), and the hysteresis collapsed. Sixteen a side, as the pair. Their gates sit
 * on the reference's BG (about 0.5 V) rather than on a divider tap, which they loaded with 32 gates.
@@ -215,7 +223,8 @@ XCL14 CMP BG PAIR_L CS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.
 XCL15 CMP BG PAIR_L CS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * The tail: eight copies of XBM3, so eight times the reference's current (about 0.2 nA at ss_cold
 * and 1.0 V, 0.85 nA at ff_hot and 1.6 V) whatever VOUT_OK's state. A tail that stepped up when
-* VOUT_OK rose pulled CMP back through the mirror's slow pole and made VOUT_OK chatter.
+* VOUT_OK rose pulled CMP back through the mirror's slow pole and made VOUT_OK chatter. With the
+* pair on T2 and T3 CS sits at about 40 mV at ss_cold, a little short of the tail's saturation.
 XT0 CS NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT1 CS NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT2 CS NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -241,7 +250,11 @@ XPO CMP MIR VOUT VOUT sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps
 * (device runs), so at a VOUT too low for the comparator OK_I, VOUT_OK and STOP sit at VSS
 * whatever their inputs, and no mismatch draw can tip them. Nodes that rest high have a pfet_01v8
 * and a standard pull-down.
-XI2P CMP_B CMP VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      ; L 2: weak against the limiter
+* The first stage's pull-up sets how far CMP must fall before CMP_B rises. At L 2 VOUT_OK fell at
+* 0.902 V on the 0.1 V/ms drain at ss_cold; at L 0.75 at 0.913 V. At L 0.25 CMP_B rose while the
+* reference was still starting under a bench's `uic` from the high state, and VOUT_OK fell for a
+* while (detector alone).
+XI2P CMP_B CMP VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XI2N CMP_B CMP I2S VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; CMP rests at the tail's source level, 0.1..0.3 V
 XI2L0 I2S NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XI2L1 I2S NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58

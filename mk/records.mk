@@ -5,10 +5,8 @@ RECORD_RUNS := build/records
 # each with its own call and folder: signoff sim empties its --out folder first, so a corner
 # rerun alone leaves the others' records, and the dip's level is set per corner.
 
-# corner:level of the held VOUT under the dip. The issue names 1.10 V, but at ff_hot that is
-# below the static V_off (1.103 V, vok bench, schematic), so VOUT_OK falls in the hold and not in
-# the dip: there the record is taken from 1.15 V (benches/vok_dip.sp).
-VOK_DIP_POINTS := tt:1.10 ss_cold:1.10 ff_hot:1.15
+# corner:level of the held VOUT under the dip.
+VOK_DIP_POINTS := tt:1.10 ss_cold:1.10 ff_hot:1.10
 # corner:length of the 2 uA load. The detector lags a fall of about 1 V/ms by 0.1 to 0.3 ms
 # (benches/brownout.sp): 200 us drops VOUT_OK at ff_hot alone, so tt takes 400 us (VOUT_OK fell
 # 293 us into a 0.9 V/ms fall from 1.15 V on a held VOUT) and ss_cold 400 us (on a held VOUT

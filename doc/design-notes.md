@@ -743,6 +743,80 @@ seconds, so no bench saw it. *Fix:* none in the circuit yet; the README, the dat
 fixture's comment and signoff/pending (cold_rise_record) now say what holds. pdown's figure at
 ff_hot may read low by the reference's unsettled part; the locked limit is 10 nA.
 
+## The power-good inside the storage range
+
+The chip holds RESET_N low while VOUT_OK is low, so the macro pumps and wakes only where VOUT_OK
+is high. Figures below come from `signoff sim signoff/emmer_lift.toml BENCH` (schematic leaves,
+core extracted) where a bench is named, and otherwise from scratch runs of the detector alone on
+its instance line of blocks/emmer_lift.spice (VPV 0.40 V through 1 kohm, PON low, VOUT_OK on
+10 fF, STOP on 0.6 pF, gmin 1e-15 S, Gear; the decks are not kept).
+
+**VOUT_OK low at 1.10 V at ff_hot.** *What failed:* the detector of 6d9a393 fell at 1.045, 0.994
+and 1.103 V (vok, tt, ss_cold, ff_hot), inside the storage range at tt and ff. The vok_held bench
+on it (VOUT from 0.85 V up to 1.3 V in 10 ms, 10 ms there, down in 2 ms to the level, 20 ms
+there; whole macro asleep, VPV lit from the top) left VOUT_OK and STOP low at 1.10 V at ff_hot
+and at 1.00 V at tt and ff_hot, and at 1.00 V at ff and 0 C; at ss and 70 C it held both levels.
+So at ff_hot a chip wired as the datasheet says could never wake the macro at the wake-up row's
+1.10 V. *Cause:* V_off was 12 times the gate-voltage difference of a W 1 um, L 1 um nfet_01v8
+against an lvt one, which is 82, 87 and 92 mV at ss, tt and ff (device runs at the comparator's
+currents, under 1 mV over 0..70 C). The rows bound V_off only from below, at 0.93 V.
+
+**Why a fixed ratio cannot serve.** V_off has to lie between 0.93 V (vok_fall; the main pump
+pumps from 0.9 V at ss_cold) and 1.0 V at every corner, a window of 7.5 %, and the difference
+spreads 12 % from ss to ff. Any divider ratio k gives V_off = k x 82.8 mV at ss_cold and
+k x 91.9 mV at ff_hot (the old detector's V_off / 12): k >= 11.23 for the first bound and
+k <= 10.9 for the second. Three ways were tried, in this order:
+
+1. A wider hysteresis on the same pair (analysis). With k = 10.7 V_off would be 0.886, 0.932 and
+   0.983 V: vok_fall missed at ss_cold, vok_fall_drain missed at ss_cold and tt (the detector
+   lags 52 to 68 mV on the 0.1 V/ms drain), vok_fall_mismatch missed at tt. Not built.
+2. A partial bypass of one divider element by a pfet_01v8_lvt, whose current against the lvt
+   elements' grows about 50 times from ss to ff, so that the hysteresis would grow at ff
+   (analysis from device runs). The same ratio grows about 7 times from 0 to 70 C, so at ff and
+   0 C the bypass would have been too weak and V_off about 1.07 V. Not built.
+3. A threshold difference that holds over process. In the kit's models the corner shift of a
+   device's threshold depends on its width, and the narrow-width terms of the two flavours
+   differ. With thirty W 1 um nfet_01v8 devices against eight W 4 um lvt devices, and the divider
+   cut to 11 elements (V_on = 11 times the difference, V_off = 10 times), VOUT_OK falls between
+   0.962 and 0.986 V over ss, tt and ff at 0, 27 and 70 C (detector alone). At the skewed corners
+   sf and fs, which the lock does not hold, it falls at 0.953 and 1.016 V (the old detector at
+   1.038 and 1.059 V). Built.
+
+Building the third took four more steps:
+
+- On taps T3 and T4 VOUT_OK chattered at sf on the slow ramp: the nfet side kept 35 to 63 mV of
+  drain voltage, because the pfet mirror's gate voltage takes most of VOUT near 1.0 V, and the
+  pair's balance moved with CMP. One tap lower (T2 and T3) it keeps about 0.1 V at sf and 0.2 V at
+  the lock's corners (detector alone).
+- One tap lower the tail sits at 42 mV at ss_cold, and VOUT_OK's fall on the 0.1 V/ms drain came
+  at 0.902 V at ss_cold (limit 0.90). The first stage's pull-up, XI2P, was made stronger, so that
+  CMP_B rises before CMP has fallen as far. At W 0.42 um, L 0.25 um the fall came at 0.923 V, but
+  in a bench that starts the detector high by `uic` with its reference at zero, as the fixture
+  does, CMP sagged while the reference started and CMP_B rose: at ss_cold and ff_hot the detector
+  drew 40 and 144 nA from 1.6 V over 150..200 us, and pdown at ss_cold read 2.39 nA against
+  0.710 nA before (`signoff sim ... pdown`). At L 0.75 um the chain holds its state through that
+  start at every corner and the fall comes at 0.913 V (detector alone). W 1 um, L 0.5 um gave
+  0.908 V and W 2 um, L 0.5 um 0.904 V, since its gate loads CMP; an lvt pull-up held CMP_B high
+  at ff_hot and fs, and VOUT_OK never rose there.
+- A mirror of four times the area (W 4 um, L 16 um) was tried against mismatch: the two samples
+  whose falling threshold lay above 1.0 V stayed there (1.030 and 1.011 V), since the pair and the
+  divider set them, and the drain at ss_cold fell 6 mV lower. Not kept.
+- With 11 elements each carries VOUT/11, and the detector drew 2.44 nA at 1.6 V at ff_hot against
+  the plan's 2 nA. Elements at L 12 um instead of 4 um: 1.92 nA, the taps' mismatch smaller, the
+  thresholds within 0.1 mV.
+
+The step that the pair's taps follow on a 1 V/ms ramp from a settled 0.9 V is within 0.3 % of
+1/11 at ss_cold, where the divider is purely capacitive, and 2.9 % long at tt and ff_hot, where
+the elements conduct within the ramp; the taper's tap loads (16 and 15 fF) are half the gate area
+in fF, since the pair's gate-source charge follows CS.
+
+**Mismatch.** The falling threshold spreads with mismatch about as before (about 14 mV at one
+sigma at tt). Over the vok bench's 8 fixed-seed samples it lay between 0.956 and 0.999 V, and over
+8 other samples of the detector alone one lay at 1.025 V and one at 1.004 V: in such a chip the
+bottom 25 mV of the storage range would hold the macro in reset. No row runs vok_held over
+mismatch (signoff/pending, vok_held_mismatch). Halving the spread needs about four times the area
+in the pair, the mirror and the divider.
+
 ## The records of VOUT_OK under disturbance
 
 `make vok-dip` and `make brownout` (benches/vok_dip.sp, benches/brownout.sp; outside CI; leaves
