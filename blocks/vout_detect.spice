@@ -143,7 +143,7 @@ XBSI BPD SUN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1
 * process and 0..70 C. Equal W 1 um, L 1 um devices differ by 82 to 92 mV from ss to ff (12 %).
 * With the lvt side at W 4 um the two flavours' narrow-width terms cancel most of that, and the
 * ratio of the device counts sets the level: thirty W 1 um nfet_01v8 devices against eight W 4 um
-* lvt devices put the falling threshold between 0.962 V (ss, 70 C) and 0.986 V (ff, 0 C) over ss,
+* lvt devices put the falling threshold between 0.960 V (ss, 70 C) and 0.984 V (ff, 0 C) over ss,
 * tt and ff at 0, 27 and 70 C (detector alone). On T3 and T4 the nfet side kept only 35 mV of
 * drain voltage at sf, where the pfet mirror's gate voltage takes most of VOUT, and VOUT_OK
 * chattered; one tap lower every corner keeps about 0.1 V. The divider multiplies the pair's

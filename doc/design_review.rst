@@ -174,7 +174,9 @@ crossings come from the runs in doc/crossings.md.
        STOP above VOUT / 2 (row vok_false_high = 0); the planted fault
        detector_no_hysteresis is caught by vok_hysteresis.
      - vok at three corners; the fault
-     - CI: vok_false_high 0 at tt, ss_cold and ff_hot (rise 1.128, 1.068, 1.199 V; fall 1.043, 0.980, 1.110 V); the fault caught by vok_hysteresis at all three corners in a run of the vok branch (1.9, 10.8 and 0.28 mV); in the CI run of 470f6eb the faults did not run
+     - CI of 774ca5e: vok_false_high 0 at tt, ss_cold and ff_hot and over 8 samples (rise 1.060,
+       1.058, 1.061 V; fall 0.972, 0.970, 0.974 V); the fault caught in the same run's faults
+       check (4 of 4)
    * - DR20
      - A drain-guard ratio of about 3.3 still drains at ff_hot.
      - medium
@@ -214,7 +216,10 @@ crossings come from the runs in doc/crossings.md.
        cs_iout_empty_mismatch met, 161.8 to 200.3 nA over 8 samples; STOP at most 0.95 mV in the
        averaging window (CI of d496ad6). In the CI of 6d9a393, whose detector's new devices move
        the cold start's mismatch draws, two of the 8 samples fell to 3.86 and 46.3 nA with the
-       ring slow (88.6 and 95.7 kHz) and STOP under 2 mV: unmet, signoff/pending. ``make coldstart-rise`` on d496ad6 rose from 0 V at every corner,
+       ring slow (88.6 and 95.7 kHz) and STOP under 2 mV. In the CI of 774ca5e, with the
+       detector's device count changed again, the least sample gave 12.68 nA (ring 19.9 kHz):
+       met, its weakness listed (signoff/pending, cold_start_mismatch). ``make coldstart-rise``
+       on d496ad6 rose from 0 V at every corner,
        VOUT_OK at 8.180, 71.09 and 2.076 ms (README); crossings: with VPV lit at 0.45 V and
        VOUT ramped 0 to 0.9 V in 1 ms, STOP at most 3.0 mV after the first microsecond at tt and
        ss_cold (doc/crossings.md)
@@ -253,8 +258,8 @@ crossings come from the runs in doc/crossings.md.
      - the README's wall time and each bench's share
      - CI: 4206 s on a clean clone of b24e89f and 5529 s of d496ad6, each shared with the rise
        record; the spec check ran 421.7 and 586.3 minutes of runs (d496ad6: steady 27.5 %,
-       coldstart 20.5 %, wakeup 11.4 %, vok 10.4 %, runt 10.2 %). Not met (signoff/pending,
-       ci_wall_time)
+       coldstart 20.5 %, wakeup 11.4 %, vok 10.4 %, runt 10.2 %); 8281 s for 774ca5e, 857.7
+       minutes of runs on a slower day (README). Not met (signoff/pending, ci_wall_time)
    * - DR27
      - VOUT_OK reacts in milliseconds, and not at all within 19 ms at ss_cold: the comparator's
        tail was an lvt device's leakage at zero gate drive, 2 pA at ss_cold against 0.8 nA at
@@ -266,29 +271,31 @@ crossings come from the runs in doc/crossings.md.
      - rows vok_rise_start (20 mV/ms climb from 0.9 V) and vok_fall_drain (0.1 V/ms fall from
        1.3 V, VPV lit), every corner, on the vok_ramps bench; the vok bench's rise from 0 V and
        vok_false_high for the start-up
-     - CI of 6d9a393 (schematic leaves, extracted core): vok_rise_start 1.150, 1.098 and
-       1.209 V, vok_fall_drain 0.993, 0.926 and 1.065 V at tt, ss_cold and ff_hot, met; VOUT_OK
-       rises 1.04, 1.45 and 0.74 ms after VOUT passes the static V_on and falls 0.52, 0.68 and
-       0.38 ms after it passes the static V_off; vok_false_high 0; pdown 0.871, 0.710 and
-       1.967 nA. The climb runs with VPV dark (signoff/pending, vok_rise_lit)
+     - CI of 774ca5e (schematic leaves, extracted core): vok_rise_start 1.082, 1.096 and
+       1.075 V, vok_fall_drain 0.931, 0.913 and 0.949 V at tt, ss_cold and ff_hot, met; VOUT_OK
+       rises 1.11, 1.90 and 0.72 ms after VOUT passes the static V_on and falls 0.41, 0.57 and
+       0.25 ms after it passes the static V_off; vok_false_high 0; pdown 0.902, 0.780 and
+       1.928 nA. The climb runs with VPV dark (signoff/pending, vok_rise_lit)
    * - DR28
      - On a ramp shorter than the divider's settling (13 to 70 ms at ss_cold) the divider divides
        by capacitance, and the gates on its taps cut the step between T3 and T4.
      - high
      - A MIM capacitor of 1 pF across each element, each one above a loaded tap larger by the
-       tap's index times its 16 fF load; the pair's cascodes moved from tap T6 to the
-       reference's BG.
+       tap's index times its load (16 fF on T2, 15 fF on T3 since 774ca5e); the pair's cascodes
+       moved from tap T6 to the reference's BG.
      - a 1 V/ms ramp of VOUT from a settled 0.9 V on the detector alone (scratch deck, not kept);
        vok_fall_drain at ss_cold
-     - T4 - T3 follows 1/13 of the step within 1 % at tt, ss_cold and ff_hot (6 % short without
-       the taper); vok_fall_drain at ss_cold 0.926 V, met
+     - With the 11-element divider of 774ca5e T3 - T2 follows 1/11 of the step within 0.3 % at
+       ss_cold and comes 2.9 % long at tt and ff_hot, where the elements conduct within the ramp;
+       vok_fall_drain at ss_cold 0.913 V in its CI, met
    * - DR29
      - The output chain's limiters pass 4 to 9 pA at ss_cold, too slow for the fall row.
      - high
      - Only the first stage after CMP keeps a limiter, two copies of the reference's NB device
        (about 50 pA at ss_cold and 1.0 V); the later stages pull down directly (DR30, DR33).
      - vok_fall_drain at ss_cold
-     - 0.926 V at ss_cold, met; VOUT_OK 0.68 ms behind the static V_off on the 0.1 V/ms fall
+     - CI of 774ca5e: 0.913 V at ss_cold, met; VOUT_OK 0.57 ms behind the static V_off on the
+       0.1 V/ms fall, with the first stage's pull-up at L 0.75 um
    * - DR30
      - STOP drives 0.6 pF of header gates through a picoampere limiter, so a restart after a
        brown-out is slow or never comes.
@@ -308,10 +315,10 @@ crossings come from the runs in doc/crossings.md.
        that stepped up with VOUT_OK made VOUT_OK chatter (doc/design-notes.md, "The power-good
        that reacts").
      - cs_iout, cs_iout_empty and cs_restart at ss_cold with the new detector
-     - CI of 6d9a393: cs_iout 20.45 nA at ss_cold (20.72 before), met; cs_iout_empty 22.45 to
-       23.22 nA and cs_restart 21.52 and 21.93 nA there; the detector draws 0.352 nA at VOUT
-       1.6 V at ss_cold (vok). cs_iout_empty_mismatch at tt fell to 3.86 nA in one of 8 samples,
-       a weakness of the cold start's pump under new mismatch draws (DR23, pending)
+     - CI of 774ca5e: cs_iout 20.44 nA at ss_cold (20.72 before the reference), met;
+       cs_iout_empty 22.42 to 23.23 nA and cs_restart 21.50 and 22.61 nA there; the detector
+       draws 0.351 nA at VOUT 1.6 V at ss_cold (vok). cs_iout_empty_mismatch's least sample
+       moves with the draws (DR23, pending)
    * - DR32
      - A stopped output pair with its gates at D4 leaks about the whole cs_backflow limit.
      - medium
@@ -333,12 +340,11 @@ crossings come from the runs in doc/crossings.md.
      - vok_false_high_mismatch, vok_rise_mismatch, vok_fall_mismatch and
        vok_hysteresis_mismatch (8 fixed-seed samples, tt); cs_iout_empty_mismatch (8 samples,
        tt, 0.2 V)
-     - CI of 6d9a393, vok over 8 samples at tt with the new detector: vok_false_high 0
-       in every sample, the rising threshold 1.065 to 1.206 V, the falling one 0.986 to
-       1.118 V, the hysteresis 0.077 to 0.088 V, all met, each sample in 17,890 to 18,160 steps
-       against the nominal run's 17,892; cs_iout_empty_mismatch as in DR23. The detector's own
-       current at 1.6 V spans 0.13 to 0.80 nA over the samples (nominal 0.64 nA), listed in
-       signoff/pending (detector_bias_mismatch)
+     - CI of 774ca5e, vok over 8 samples at tt: vok_false_high 0 in every sample, the rising
+       threshold 1.038 to 1.095 V, the falling one 0.955 to 0.997 V, the hysteresis 0.083 to
+       0.098 V, all met; cs_iout_empty_mismatch as in DR23. The detector's own current at 1.6 V
+       is 0.14 to 1.07 nA in six samples and 33.7 and 55.8 nA in two, where the reference's
+       start-up rests half on (signoff/pending, detector_bias_mismatch)
    * - SR1
      - A wake-up that settles into a weak state passes, because its 90 % reference came from its
        own final current.
@@ -377,3 +383,10 @@ crossings come from the runs in doc/crossings.md.
      - Not fixed; the documents state it.
      - review run of the detector alone
      - Open (signoff/pending, cold_rise_record)
+   * - SR5
+     - V_off lay inside the storage range at tt and ff, so the chip held the macro in reset at
+       1.10 V at ff_hot.
+     - high
+     - A pair whose threshold difference holds over process.
+     - vok_held and its two temperature rows
+     - CI of 774ca5e: met

@@ -165,11 +165,12 @@ ss_caphigh,ff_caphigh --at vdd=0.40 --at vout=1.15,1.6 --samples 0` and `signoff
 | | ff_caphigh | 0.0227 nA | 0.0223 nA |
 | backflow, VOUT 1.6 V | ss_caphigh | 0.0090 nA | 0.0091 nA |
 | | ff_caphigh | 0.0186 nA | 0.0181 nA |
-| vok: rise, fall, hysteresis, false high | ss_caphigh | 1.0676, 0.9803, 0.0873 V, 0 | 1.068, 0.980, 0.087 V, 0 |
+| vok: rise, fall, hysteresis, false high (the detector of d496ad6) | ss_caphigh | 1.0676, 0.9803, 0.0873 V, 0 | 1.068, 0.980, 0.087 V, 0 |
 | | ff_caphigh | 1.1994, 1.1100, 0.0894 V, 0 | 1.199, 1.110, 0.089 V, 0 |
 
-The detector holds no MIM capacitor or resistor (blocks/vout_detect.spice), so its thresholds
-move by less than 0.1 mV; backflow moves by at most 6 %, far inside its 1 nA.
+That detector held no MIM capacitor, so its thresholds moved by less than 0.1 mV; backflow moves
+by at most 6 %, far inside its 1 nA. The present detector at these corners is in the last
+section.
 
 ## The detector with VPV lit
 
@@ -195,23 +196,27 @@ to 0.9 V, under VOUT / 2 but up to 0.43 of VOUT at tt while VOUT is below 10 mV,
 below 7 mV. The coldstart bench averages only after 25 ring periods, well past such a step.
 
 
-## The rebuilt power-good detector on its ramps
+## The power-good detector at the crossings
 
-The vok_ramps bench (benches/vok_ramps.sp; VOUT climbing at 20 mV/ms from a held 0.9 V, then
-falling at 0.1 V/ms from a held 1.3 V, VPV lit at 0.40 V from the hold, whole macro asleep) at
-four crossings of the lock's corners, on the circuits of 6d9a393 (schematic, core extracted):
-a scratch copy of the configuration with corners ss and ff with the MIM capacitance high (res
-high), at 0 C and 70 C, ss at 70 C and ff at 0 C.
-`signoff sim build/scratch/cross.toml vok_ramps --corner ss_caphigh,ff_caphigh,ss_hot,ff_cold
---samples 0`, run on 2026-12-25.
+The detector of 774ca5e, whose falling threshold must lie between 0.93 V and the storage range's
+1.0 V, at four crossings of the lock's corners: a scratch copy of the configuration with corners
+ss and ff with the MIM capacitance high (res high), at 0 C and 70 C, ss at 70 C and ff at 0 C
+(schematic leaves, core extracted), run on 2026-12-25:
+`signoff sim build/scratch/cross.toml vok --corner ss_caphigh,ff_caphigh,ss_hot,ff_cold
+--samples 0`, the same for vok_ramps, and vok_held at the two MIM corners at their own
+temperatures and at 0 and 70 C (level 1.00 V).
 
-| corner | VOUT where VOUT_OK rises (V, <= 1.30) | where it falls (V, >= 0.90) | steps |
+| corner | vok: rise, fall, hysteresis (V), false high | vok_ramps: rise (V, <= 1.30), fall (V, >= 0.90), steps | detector current at 1.6 V (nA) |
 |---|---|---|---|
-| ss, 0 C, MIM high | 1.0969 | 0.9260 | 2,988 |
-| ff, 70 C, MIM high | 1.2094 | 1.0653 | 21,667 |
-| ss, 70 C | 1.0886 | 0.9501 | 13,156 |
-| ff, 0 C | 1.2072 | 1.0430 | 6,662 |
+| ss, 0 C, MIM high | 1.0580, 0.9696, 0.0884, 0 | 1.0947, 0.9136, 2,963 | 0.351 |
+| ff, 70 C, MIM high | 1.0606, 0.9741, 0.0866, 0 | 1.0749, 0.9489, 21,520 | 1.903 |
+| ss, 70 C | 1.0469, 0.9605, 0.0865, 0 | 1.0675, 0.9265, 13,184 | 1.026 |
+| ff, 0 C | 1.0720, 0.9841, 0.0880, 0 | 1.0928, 0.9421, 6,662 | 0.591 |
 
-Every crossing meets both rows; the MIM corner moves neither figure by more than 0.7 mV from its
-transistor corner (1.0976 and 0.9257 V at ss_cold, 1.2095 and 1.0650 V at ff_hot), since the
-compensation is a ratio of like capacitors. The detector's static vok bench and pdown were not run at these crossings.
+vok_held at 1.00 V gave no low sample at ss and ff with the MIM capacitance high, each at 0 and
+70 C. Every crossing meets every row; the MIM corner moves the static thresholds by under 0.3 mV
+and the ramp figures by under 1.5 mV from its transistor corner, since the compensation is a
+ratio of like capacitors. At ss_cold a
+faster drain than the row's (scratch copies of vok_ramps, same run) let VOUT_OK fall at 0.908,
+0.904, 0.893 and 0.883 V at 0.12, 0.138, 0.2 and 0.26 V/ms (doc/datasheet.md, "Condition for
+the chip"). pdown was not run at these crossings.

@@ -32,9 +32,10 @@ The macro starts from an empty storage by itself, and VOUT_OK then comes late (s
 under "Power-good (VOUT_OK)"). A current-starved three-stage ring oscillator on
 VPV (cs_osc) clocks a chain of four latched (cross-coupled) doubler stages (cs_pump, with its
 own plate drivers on VPV) straight into VOUT, with no part of the main pump awake. A detector on
-VOUT (vout_detect: a divider of thirteen equal diodes against the threshold difference of
-nfet_01v8 and nfet_01v8_lvt, with hysteresis from the divider's top element) raises VOUT_OK once
-VOUT passes its rising threshold and drops it below the falling one. STOP, which is VOUT_OK or PON,
+VOUT (vout_detect: a divider of eleven equal diodes against the gate-voltage difference of narrow
+nfet_01v8 and wide nfet_01v8_lvt devices, with hysteresis from the divider's top element) raises
+VOUT_OK once VOUT passes its rising threshold and drops it below the falling one, which lies below
+the storage range at every corner. STOP, which is VOUT_OK or PON,
 stops the ring and cuts the cold start's plate drivers from VPV, so the cold start never runs
 beside the main pump. The chip uses VOUT_OK as its power-good: it releases RESET_N, starts CLK
 and raises EN, and the main pump carries VOUT on to the storage range (see "Cold start").
@@ -53,7 +54,7 @@ and raises EN, and the main pump carries VOUT on to the storage range (see "Cold
 | RESET_N | in | active low, asynchronous | power-on reset: CKG, PON, ISO_ON and READY low; held low by the chip while VOUT_OK is low |
 | REUSE_EN | in | static, VDDA levels | 1: charge reuse on; 0: clk3 held low |
 | READY | out | VDDD levels | high after the counted wake-up |
-| VOUT_OK | out | VOUT levels | high once VOUT has passed the rising threshold, low below the falling one; the chip's power-good |
+| VOUT_OK | out | VOUT levels | high once VOUT has passed the rising threshold, low below the falling one (below 1.0 V at every corner); the chip's power-good |
 
 ## Operating conditions
 
@@ -66,10 +67,13 @@ and raises EN, and the main pump carries VOUT on to the storage range (see "Cold
 | corners | tt 27 C; ss_cold: ss, 0 C, MIM low; ff_hot: ff, 70 C, MIM low |
 | storage on VOUT | at least 1 nF |
 | RESET_N | held low by the chip while VOUT_OK is low |
+| EN | raised by the chip only while VOUT_OK is high |
 
-There is no trim. The two conditions on the chip keep the hand-over clean: on a smaller storage
-the main pump's first cycles could pull VOUT below the falling threshold, and a RESET_N released
-before VOUT_OK would let the sequencer wake on a storage the main pump cannot yet pump.
+There is no trim. The conditions on the chip keep the hand-over clean: on a smaller storage the
+main pump's first cycles could pull VOUT below the falling threshold, and a RESET_N released
+before VOUT_OK would let the sequencer wake on a storage the main pump cannot yet pump. Once VOUT
+has passed the rising threshold, VOUT_OK stays high down to the falling threshold, below 1.0 V at
+every corner, so the chip holds the macro in reset only below the storage range.
 
 ## Electrical characteristics
 
@@ -85,15 +89,15 @@ loads. Figures marked model come from emmer_lift/model.py in the same run.
 | efficiency, clock path counted | VOUT 1.15 V | >= 35 (45 at tt, stretch) | 61.2 | 57.1 | 49.1 | % | CI, steady |
 | input charge saved by charge reuse | VOUT 1.15 V | >= 0.5 | 1.49 | | | % | CI, reuse |
 | wake-up to 90 % of steady current | VOUT 1.10 V, nodes discharged | <= 40 (20 stretch) | 11 | 18 | 8 | cycles | CI, wakeup |
-| power-down current from VOUT (VOUT and VDDA) | VOUT 1.6 V, EN low | <= 10 | 0.871 | 0.710 | 1.967 | nA | CI, pdown |
+| power-down current from VOUT (VOUT and VDDA) | VOUT 1.6 V, EN low | <= 10 | 0.902 | 0.780 | 1.928 | nA | CI, pdown |
 | clock-path current (VDDA and VDDD) | VOUT 1.15 V | <= 0.3 at tt | 0.143 | 0.137 | 0.178 | uA | CI, steady |
-| model against transistors | VOUT 1.15 V | <= 10 | 1.44 | 2.87 | 2.35 | % | CI, model |
+| model against transistors | VOUT 1.15 V | <= 10 | 1.44 | 2.87 | 2.34 | % | CI, model |
 | net output current at the bottom of the storage range (own row) | VOUT 1.0 V | >= 0.5 | 1.061 | 0.528 | 1.132 | uA | CI, steady |
 | net output current at the top (own row) | VOUT 1.6 V, VPV 0.45 V, ISO_ON high | >= 0 | 0.113 | 0.217 | -1.447 | uA | CI, steady; unmet at ff_hot |
 | runt pulses on CKG, EN at 8 phases (own row) | VDDD 1.0 and 1.6 V | 0 | 0 | 0 | 0 | | CI, runt |
 
 Sleep current: the analog side draws the pdown figures above from VOUT and VDDA. The sequencer
-is outside that row; in the same pdown transient it drew 1.70, 1.47 and 4.39 nA from VDDD at
+is outside that row; in the same pdown transient it drew 1.71, 1.46 and 4.39 nA from VDDD at
 1.6 V. Its Liberty leakage after the stock flow (with its clock and hold buffers) is 478 nW
 at ff_100C_1v65, about 290 nA at 1.65 V, a bound for 70 C that the transistor figure at 70 C lies
 far below.
@@ -270,29 +274,29 @@ run that the README names, on the schematic (the main pump's core extracted).
 
 | parameter | condition | limit | tt | ss_cold | ff_hot | unit |
 |---|---|---|---|---|---|---|
-| net current into VOUT (row cs_iout) | VOUT 0.95 V, VPV 0.35 V | >= 20 | 172.7 | 20.45 | 639.7 | nA |
-| net current into an empty storage (row cs_iout_empty) | VOUT 0 V | >= 10 | 184.4 | 23.2 | 683.4 | nA |
-| | VOUT 0.2 V | >= 10 | 179.4 | 22.5 | 645.3 | nA |
-| | VOUT 0.45 V | >= 10 | 175.8 | 22.9 | 645.3 | nA |
-| | VOUT 0.7 V | >= 10 | 175.6 | 22.5 | 625.0 | nA |
-| same, 8 mismatch samples (least) | VOUT 0.2 V | >= 10 | 3.86 (unmet; 46.3 next, the other six 161.2 to 200.9) | | | nA |
-| net current after a brown-out (row cs_restart) | VOUT 0.85 V, detector started high | >= 10 | 172.7 | 21.5 | 640.5 | nA |
-| | VOUT 0.5 V, same | >= 10 | 172.0 | 21.9 | 628.8 | nA |
-| input current from VPV | VOUT 0.95 V | | 998 | 125 | 5296 | nA |
-| of it, the ring | same | | 1.29 | 0.250 | 9.30 | nA |
-| of it, the plate drivers | same | | 809 | 102 | 4611 | nA |
-| ring frequency | same | | 168.3 | 33.0 | 853.2 | kHz |
+| net current into VOUT (row cs_iout) | VOUT 0.95 V, VPV 0.35 V | >= 20 | 172.5 | 20.44 | 635.6 | nA |
+| net current into an empty storage (row cs_iout_empty) | VOUT 0 V | >= 10 | 184.3 | 23.2 | 684.9 | nA |
+| | VOUT 0.2 V | >= 10 | 179.6 | 22.4 | 646.8 | nA |
+| | VOUT 0.45 V | >= 10 | 175.8 | 22.8 | 645.0 | nA |
+| | VOUT 0.7 V | >= 10 | 175.6 | 22.5 | 625.5 | nA |
+| same, 8 mismatch samples (least) | VOUT 0.2 V | >= 10 | 12.68 (the other seven 147.8 to 191.0) | | | nA |
+| net current after a brown-out (row cs_restart) | VOUT 0.85 V, detector started high | >= 10 | 172.4 | 21.5 | 638.9 | nA |
+| | VOUT 0.5 V, same | >= 10 | 176.9 | 22.6 | 643.6 | nA |
+| input current from VPV | VOUT 0.95 V | | 997 | 124 | 5284 | nA |
+| of it, the ring | same | | 1.30 | 0.251 | 9.19 | nA |
+| of it, the plate drivers | same | | 808 | 102 | 4604 | nA |
+| ring frequency | same | | 167.9 | 33.0 | 854.7 | kHz |
 | current from VOUT into the stopped cold start (row cs_backflow) | VOUT 1.15 V, EN high | <= 1 | 0.0118 | 0.0073 | 0.0235 | nA |
 | | VOUT 1.6 V, EN high | <= 1 | 0.0173 | 0.0084 | 0.0207 | nA |
-| rising threshold V_on (vok_rise) | VOUT ramped, VPV 0 | 1.00..1.25 | 1.129 | 1.069 | 1.195 | V |
-| falling threshold V_off (vok_fall) | same | >= 0.93 | 1.045 | 0.994 | 1.103 | V |
-| hysteresis | same | >= 0.05 | 0.084 | 0.075 | 0.092 | V |
+| rising threshold V_on (vok_rise) | VOUT ramped, VPV 0 | 1.00..1.25 | 1.060 | 1.058 | 1.061 | V |
+| falling threshold V_off (vok_fall) | same | >= 0.93 | 0.972 | 0.970 | 0.974 | V |
+| hysteresis | same | >= 0.05 | 0.088 | 0.088 | 0.087 | V |
 | VOUT_OK or STOP high below 0.9 V | same, and over 8 mismatch samples at tt | 0 | 0 | 0 | 0 | samples |
-| detector current from VOUT | VOUT 1.6 V | | 0.644 | 0.352 | 1.970 | nA |
-| charge drawn by a wake-up (wake_charge) | VOUT 1.10 V, VPV 0.40 V, nodes discharged | <= 25 | 48.3 | 44.0 | 43.8 | pC |
+| detector current from VOUT | VOUT 1.6 V | | 0.642 | 0.351 | 1.903 | nA |
+| charge drawn by a wake-up (wake_charge) | VOUT 1.10 V, VPV 0.40 V, nodes discharged | <= 25 | 48.3 | 44.0 | 44.0 | pC |
 
-Over 8 mismatch samples at tt the rising threshold lies between 1.065 and 1.206 V and the falling
-one between 0.986 and 1.118 V ("Power-good (VOUT_OK)" below).
+Over 8 mismatch samples at tt the rising threshold lies between 1.038 and 1.095 V and the falling
+one between 0.955 and 0.997 V ("Power-good (VOUT_OK)" below).
 
 The row cs_iout asks at least 20 nA at VOUT 0.95 V and VPV 0.35 V at every corner; ss_cold meets it
 with 2.2 % of margin. The input current is mostly the plate drivers': at VOUT 0.95 V the cold start hands 33 % (ff_hot)
@@ -307,14 +311,14 @@ and a brown-out below V_off restarts it (cs_restart).
 **Stopped.** STOP pulls both gates of cs_pump's output pair to VSS and its header cuts the plate
 drivers from VPV, so the stopped cold start draws at most 0.022 nA from VOUT whatever state its
 ring stopped in (cs_backflow), and the main pump's current is the same as without it. The
-detector draws at most 1.97 nA from VOUT at 1.6 V (ff_hot), inside the locked sleep current. The
+detector draws at most 1.90 nA from VOUT at 1.6 V (ff_hot), inside the locked sleep current. The
 hold device is supplied from VPV, so VPV is a pin of the detector as well as of the cold start.
 
 **Hand-over.** Once VOUT_OK is high the chip releases RESET_N, starts CLK and raises EN; the
 sequencer raises PON, which also holds the cold start stopped, and closes the isolation switch
 one CKG cycle later. The first cycles of the main pump draw charge from the storage (wake_charge
 in the table above: the most negative running charge after EN). On the smallest storage, 1 nF,
-that is 44 to 48 mV against a hysteresis of 75 to 92 mV, so VOUT_OK stays high; the project's row asks at
+that is 44 to 48 mV against a hysteresis of 87 to 88 mV, so VOUT_OK stays high; the project's row asks at
 most 25 pC (half the plan's 50 mV hysteresis) and is not met (signoff/pending, wake_charge).
 
 **Rise of 1 nF from empty.** `make coldstart-rise` records it on transistors at three corners
@@ -370,50 +374,65 @@ photodiode's, not the macro's. The reference thesis's chip started from 2.38 nW
 ## Power-good (VOUT_OK)
 
 VOUT_OK is the chip's power-good: the chip holds RESET_N low while it is low. vout_detect weighs
-two taps of a 13-element diode divider on VOUT with a pair of two device flavours, whose threshold
-difference sets the threshold; the comparator, its tail and its first stage's limiter run on a
-self-cascode current reference without resistors, and a MIM capacitor across each divider
-element keeps the split on a ramp. Static thresholds come from the vok bench (VOUT ramped
-0 -> 1.4 -> 0.8 V at 31 mV/s, VPV dark), the ramps from the vok_ramps bench (from a held 0.9 V
-up at 20 mV/ms to 1.4 V, then from a held 1.3 V down at 0.1 V/ms, a 100 nA net drain of 1 nF;
-VPV dark on the climb and lit at 0.40 V from the hold on; whole macro asleep). Both are
-`signoff sim signoff/emmer_lift.toml` runs of 2026-12-25 on the schematic (core extracted), the
-decks and circuits that CI runs.
+two taps of an 11-element diode divider on VOUT with a pair of two device flavours, thirty
+W 1 um nfet_01v8 devices against eight W 4 um nfet_01v8_lvt devices, whose gate-voltage
+difference at equal current sets the threshold and holds within about 1 % over process and
+temperature. VOUT_OK rises at 11 times that difference and falls at 10 times it, below 1.0 V at
+every corner, so once it has risen it stays high over the whole storage range. The comparator,
+its tail and its first stage's limiter run on a self-cascode current reference without
+resistors, and a MIM capacitor across each divider element keeps the split on a ramp. Static
+thresholds come from the vok bench (VOUT ramped 0 -> 1.4 -> 0.8 V at 31 mV/s, VPV dark), the
+ramps from the vok_ramps bench (from a held 0.9 V up at 20 mV/ms to 1.4 V, then from a held 1.3 V
+down at 0.1 V/ms, a 100 nA net drain of 1 nF; VPV dark on the climb and lit at 0.40 V from the
+hold on), the held levels from the vok_held bench (from 0.85 V up to 1.3 V in 10 ms, 10 ms there,
+down in 2 ms to the level and 20 ms there; VPV dark on the climb and lit from the top); the whole
+macro is asleep in each. All are from the CI run that the README names (schematic leaves, core
+extracted).
 
 | parameter | condition | limit | tt | ss_cold | ff_hot | unit |
 |---|---|---|---|---|---|---|
-| rising threshold V_on (vok_rise) | slow ramp | 1.00..1.25 | 1.129 | 1.069 | 1.195 | V |
-| falling threshold V_off (vok_fall) | slow ramp | >= 0.93 | 1.045 | 0.994 | 1.103 | V |
-| hysteresis (vok_hysteresis) | slow ramp | >= 0.05 | 0.084 | 0.075 | 0.092 | V |
-| VOUT where VOUT_OK rises (vok_rise_start) | 20 mV/ms climb | <= 1.30 | 1.150 | 1.098 | 1.209 | V |
-| its delay after VOUT passes V_on | same | | 1.04 | 1.45 | 0.74 | ms |
-| VOUT where VOUT_OK falls (vok_fall_drain) | 0.1 V/ms fall | >= 0.90 | 0.993 | 0.926 | 1.065 | V |
-| its delay after VOUT passes V_off | same | | 0.52 | 0.68 | 0.38 | ms |
-| VOUT where STOP falls, restarting the cold start | same | | 0.993 | 0.926 | 1.065 | V |
-| detector current from VOUT | VOUT 1.6 V, VOUT_OK high | <= 2 (plan) | 0.64 | 0.35 | 1.97 | nA |
+| rising threshold V_on (vok_rise) | slow ramp | 1.00..1.25 | 1.060 | 1.058 | 1.061 | V |
+| falling threshold V_off (vok_fall) | slow ramp | >= 0.93 | 0.972 | 0.970 | 0.974 | V |
+| hysteresis (vok_hysteresis) | slow ramp | >= 0.05 | 0.088 | 0.088 | 0.087 | V |
+| VOUT_OK or STOP low after a rise, VOUT held at 1.10 and 1.00 V (vok_held) | 20 ms hold | 0 | 0 | 0 | 0 | samples |
+| the same at the other end of 0..70 C (vok_held_ss_hot, vok_held_ff_cold) | ss 70 C, ff 0 C | 0 | | 0 | 0 | samples |
+| VOUT where VOUT_OK rises (vok_rise_start) | 20 mV/ms climb | <= 1.30 | 1.082 | 1.096 | 1.075 | V |
+| its delay after VOUT passes V_on | same | | 1.11 | 1.90 | 0.72 | ms |
+| VOUT where VOUT_OK falls (vok_fall_drain) | 0.1 V/ms fall | >= 0.90 | 0.931 | 0.913 | 0.949 | V |
+| its delay after VOUT passes V_off | same | | 0.41 | 0.57 | 0.25 | ms |
+| VOUT where STOP falls, restarting the cold start | same | | 0.931 | 0.913 | 0.949 | V |
+| detector current from VOUT | VOUT 1.6 V, VOUT_OK high | <= 2 (plan) | 0.64 | 0.35 | 1.90 | nA |
 
-Over 8 fixed-seed mismatch samples at tt the rising threshold lies between 1.065 and 1.206 V,
-the falling one between 0.986 and 1.118 V and the hysteresis between 0.077 and 0.088 V, and
+At the crossings of the lock's corners (doc/crossings.md) V_off lies between 0.960 V (ss, 70 C)
+and 0.984 V (ff, 0 C). At the skewed corners sf and fs, which the lock does not hold, it lies at
+0.952 and 1.014 V (detector alone), so at fs the bottom 14 mV of the storage range would hold the
+macro in reset.
+
+Over 8 fixed-seed mismatch samples at tt the rising threshold lies between 1.038 and 1.095 V,
+the falling one between 0.955 and 0.997 V and the hysteresis between 0.083 and 0.098 V, and
 VOUT_OK and STOP stay low below 0.9 V in every sample (rows vok_rise_mismatch,
-vok_fall_mismatch, vok_hysteresis_mismatch and vok_false_high_mismatch). The detector's current
-at 1.6 V spans 0.13 to 0.80 nA over the same samples: the reference's weak-inversion devices
-carry its mismatch (signoff/pending, detector_bias_mismatch).
+vok_fall_mismatch, vok_hysteresis_mismatch and vok_false_high_mismatch). The falling threshold
+spreads about 14 mV at one sigma, so some chips lie above 1.0 V: in 8 other samples of the
+detector alone two fell at 1.023 and 1.003 V, and such a chip holds the macro in reset over the
+bottom of the storage range (signoff/pending, vok_held_mismatch). The detector's current at
+1.6 V is 0.14 to 1.07 nA in six samples and 33.7 and 55.8 nA in two, where the reference's
+start-up holds its own inverter half on (signoff/pending, detector_bias_mismatch).
 
 **Condition for the chip.** VOUT_OK falls a fraction of a millisecond after VOUT passes V_off, so
 a fast enough drain carries VOUT below the chip's needs first. At ss_cold, the slowest corner,
-scratch copies of vok_ramps with a faster fall gave VOUT_OK's fall at 0.919 V at 0.12 V/ms,
-0.914 V at 0.138 V/ms, 0.898 V at 0.2 V/ms and 0.883 V at 0.26 V/ms: VOUT_OK falls above 0.90 V
-for a net drain of the storage up to about 0.19 V/ms, that is about 190 nA for each nF of storage
-(interpolated). tt and ff_hot fall earlier and allow more (0.28 and 0.54 V/ms, estimated from
-their delays at 0.1 V/ms, which shrink on faster falls). A chip whose load can outrun the
-harvest by more must see its brown-out some other way.
+scratch copies of vok_ramps with a faster fall (run on 774ca5e, schematic, core extracted) gave
+VOUT_OK's fall at 0.908 V at 0.12 V/ms, 0.904 V at 0.138 V/ms, 0.893 V at 0.2 V/ms and 0.883 V
+at 0.26 V/ms: VOUT_OK falls above 0.90 V for a net drain of the storage up to about 0.16 V/ms,
+that is about 160 nA for each nF of storage (interpolated). tt and ff_hot fall earlier and allow
+more. A chip whose load can outrun the harvest by more must see its brown-out some other way.
 
-**Divider on a ramp.** The divider's elements carry about 0.7 pA at ss_cold and would take 13 to
-70 ms to settle; the MIM capacitors (1 pF an element, larger above the two loaded taps) make the
-split capacitive and equal to the resistive one, so on a 1 V/ms ramp from a settled 0.9 V the
-step between the pair's taps T3 and T4 follows 1/13 of VOUT's step within 1 % at tt, ss_cold and
-ff_hot (scratch run of the detector alone). The delays above are the comparator's and its
-output chain's, not the divider's.
+**Divider on a ramp.** The divider's elements carry under a picoampere at ss_cold and take well
+over 10 ms to settle; the MIM capacitors (1 pF an element, larger above the two loaded taps)
+make the split capacitive and equal to the resistive one, so on a 1 V/ms ramp from a settled
+0.9 V the step between the pair's taps T2 and T3 follows 1/11 of VOUT's step within 0.3 % at
+ss_cold, where the split is purely capacitive, and comes 2.9 % long at tt and ff_hot, where the
+elements conduct within the ramp (scratch run of the detector alone). The delays above are the
+comparator's and its output chain's, not the divider's.
 
 **Start-up.** The reference starts from VOUT = 0: a start-up pulls the mirror's diode down
 while three copies of the reference's current are below an lvt leakage, and lets go once they
@@ -435,13 +454,13 @@ and the chip stand-in was never reset (run on 8e85dd1). Until this is mended (de
 signoff/pending, power_good_fast_fall) the chip must keep its net drain of the storage within the
 condition above.
 
-**Dip.** `make vok-dip` (run on 8e85dd1; whole macro asleep, VPV lit at 0.40 V, VOUT held): a
-50 mV dip of 10 us (1 us edges) from 1.10 V at tt and ss_cold and from 1.15 V at ff_hot, where
-1.10 V is below V_off, left VOUT_OK high at every corner; VOUT_OK's least level was 0.9996 to
-0.9999 of VOUT.
+**Dip.** `make vok-dip` (run on 774ca5e; whole macro asleep, VPV lit at 0.40 V, VOUT held): a
+50 mV dip of 10 us (1 us edges) from 1.10 V left VOUT_OK high at every corner; VOUT_OK's least
+level was 0.9996 to 0.9998 of VOUT.
 
 **Brown-out.** `make brownout` (benches/brownout.sp; 1 nF, VPV 0.40 V, the main pump running at
-1.15 V, a chip stand-in that releases RESET_N, clocks CLK and raises EN from VOUT_OK): at ff_hot,
+1.15 V, a chip stand-in that releases RESET_N, clocks CLK and raises EN from VOUT_OK), recorded
+with earlier detectors whose falling threshold was 1.045, 0.994 and 1.103 V: at ff_hot,
 2 uA for 200 us (run on e64653f, before the start-up's change), VOUT_OK fell at 0.982 V 175 us
 into the load (least VOUT 0.960 V), the cold start restarted, VOUT_OK rose 0.266 ms after the
 load's end at 1.343 V and READY 0.127 ms after it: two VOUT_OK transitions. At tt the same load

@@ -536,6 +536,11 @@ gives the newest.
 - c087d46 (2026-12-25), 4248 s, exit 0: SIGNOFF OPEN with cs_iout_empty_mismatch, iout_high_vout
   and wake_charge pending, every row at the figure of 6d9a393's run; the spec check 3449 s, the
   faults 740 s (4 of 4 caught).
+- 774ca5e (2026-12-25), 8281 s, exit 0: SIGNOFF OPEN with iout_high_vout and wake_charge
+  pending; the detector of "The power-good inside the storage range" met every vok, vok_ramps and
+  vok_held row, and cs_iout_empty_mismatch was met (12.68 nA least) in the draws that its device
+  count gives. The spec check 6799 s, the faults 1386 s (4 of 4 caught); the machine ran the same
+  steps slower that day (README).
 
 **The wakeup bench's bound.** *What failed:* the clean-clone CI run of 144b4df, whose three
 wakeup runs signoff stopped at 20 minutes (`minutes = 20`, set after the 9b9a108 run). *Cause:*
@@ -778,8 +783,8 @@ k <= 10.9 for the second. Three ways were tried, in this order:
    device's threshold depends on its width, and the narrow-width terms of the two flavours
    differ. With thirty W 1 um nfet_01v8 devices against eight W 4 um lvt devices, and the divider
    cut to 11 elements (V_on = 11 times the difference, V_off = 10 times), VOUT_OK falls between
-   0.962 and 0.986 V over ss, tt and ff at 0, 27 and 70 C (detector alone). At the skewed corners
-   sf and fs, which the lock does not hold, it falls at 0.953 and 1.016 V (the old detector at
+   0.960 and 0.984 V over ss, tt and ff at 0, 27 and 70 C (detector alone). At the skewed corners
+   sf and fs, which the lock does not hold, it falls at 0.952 and 1.014 V (the old detector at
    1.038 and 1.059 V). Built.
 
 Building the third took four more steps:
@@ -811,9 +816,9 @@ the elements conduct within the ramp; the taper's tap loads (16 and 15 fF) are h
 in fF, since the pair's gate-source charge follows CS.
 
 **Mismatch.** The falling threshold spreads with mismatch about as before (about 14 mV at one
-sigma at tt). Over the vok bench's 8 fixed-seed samples it lay between 0.956 and 0.999 V, and over
-8 other samples of the detector alone one lay at 1.025 V and one at 1.004 V: in such a chip the
-bottom 25 mV of the storage range would hold the macro in reset. No row runs vok_held over
+sigma at tt). Over the vok bench's 8 fixed-seed samples in CI it lay between 0.955 and 0.997 V, and over
+8 other samples of the detector alone one lay at 1.023 V and one at 1.003 V: in such a chip the
+bottom 23 mV of the storage range would hold the macro in reset. No row runs vok_held over
 mismatch (signoff/pending, vok_held_mismatch). Halving the spread needs about four times the area
 in the pair, the mirror and the divider.
 
