@@ -527,6 +527,14 @@ def half_rail_edges(time, vout, signal):
     return rising_crossings(time, difference, 0.0), falling_crossings(time, difference, 0.0)
 
 
+def marker_start(time, marker, name):
+    """Time at which a bench's 0/1 V marker first rises through 0.5 V; refuse a record without one."""
+    starts = rising_crossings(time, marker, 0.5)
+    if len(starts) == 0:
+        raise MeasureError(f"the {name} marker never rises through 0.5 V")
+    return starts[0]
+
+
 def vok_thresholds(time, vout, vok):
     """VOUT at the first rise of VOUT_OK while VOUT climbs, and at its first fall once VOUT descends."""
     rises, falls = half_rail_edges(time, vout, vok)
@@ -575,10 +583,7 @@ def vok_ramps(directory):
     table = load_table(path, VOK_RAMPS_COLUMNS)
     with _about(path):
         time, vout = table["time"], table["vout"]
-        drains = rising_crossings(time, table["drain"], 0.5)
-        if len(drains) == 0:
-            raise MeasureError("the drain marker never rises through 0.5 V")
-        start = drains[0]
+        start = marker_start(time, table["drain"], "drain")
 
         rises, falls = half_rail_edges(time, vout, table["vok"])
         climb = rises[rises <= time[np.argmax(vout)]]
@@ -643,10 +648,7 @@ def vok_dip(directory):
         rises, falls = half_rail_edges(time, vout, table["vok"])
         if len(rises) == 0:
             raise MeasureError("VOUT_OK never rises through VOUT/2")
-        dips = rising_crossings(time, table["dip"], 0.5)
-        if len(dips) == 0:
-            raise MeasureError("the dip marker never rises through 0.5 V")
-        start = dips[0]
+        start = marker_start(time, table["dip"], "dip")
         if rises[0] >= start:
             raise MeasureError(f"VOUT_OK first rises at {rises[0] * 1e3:.6g} ms, not before the dip "
                                f"at {start * 1e3:.6g} ms")
@@ -670,10 +672,7 @@ def vok_held(directory):
     table = load_table(path, VOK_HELD_COLUMNS)
     with _about(path):
         time, vout, hold = table["time"], table["vout"], table["hold"]
-        starts = rising_crossings(time, hold, 0.5)
-        if len(starts) == 0:
-            raise MeasureError("the hold marker never rises through 0.5 V")
-        start = starts[0]
+        start = marker_start(time, hold, "hold")
         rises = half_rail_edges(time, vout, table["vok"])[0]
         if len(rises) == 0 or rises[0] >= start:
             raise MeasureError("VOUT_OK never rises through VOUT/2 before the descent")
@@ -702,11 +701,8 @@ def brownout(directory):
     table = load_table(path, BROWNOUT_COLUMNS)
     with _about(path):
         time, vout = table["time"], table["vout"]
-        starts = rising_crossings(time, table["load"], 0.5)
+        start = marker_start(time, table["load"], "load")
         ends = falling_crossings(time, table["load"], 0.5)
-        if len(starts) == 0:
-            raise MeasureError("the load marker never rises through 0.5 V")
-        start = starts[0]
         ends = ends[ends > start]
         if len(ends) == 0:
             raise MeasureError("the load marker never falls through 0.5 V after its rise")
